@@ -1,0 +1,53 @@
+SHELL := bash
+
+# Python with numpy first on PATH, so that signoff's post scripts find it
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CONFIG ?= signoff/malup.toml
+BENCH ?= convert
+CORNER ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all demo sim test unit signoff phase-gap bench-times
+
+all: test
+
+$(VENV)/bin/python: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+# MAIN JOB
+demo: $(VENV)/bin/python
+	signoff sim signoff/malup.toml convert --corner tt
+
+sim: $(VENV)/bin/python
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# WHAT CI RUNS
+test: unit signoff
+
+unit: $(VENV)/bin/python
+	python -m pytest -q tests
+
+# only PASS and OPEN go on; OPEN means every failure is on signoff/pending
+signoff: $(VENV)/bin/python
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  start=$$(date +%s); \
+	  signoff run $$config 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
+	  verdict=$$(tail -n 1 build/signoff.log); \
+	  case "$$status $$verdict" in \
+	    "0 SIGNOFF PASS"*|"0 SIGNOFF OPEN"*) ;; \
+	    *) echo "$$config: $$verdict (exit $$status)"; exit 1 ;; \
+	  esac; \
+	done
+
+# RUNS OWED TO THE DESIGN REVIEW
+phase-gap: $(VENV)/bin/python
+	python benches/phase_gap.py
+
+bench-times: $(VENV)/bin/python
+	python benches/bench_times.py

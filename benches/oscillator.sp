@@ -1,0 +1,33 @@
+MALUP oscillator in the settled macro
+.param iload=200n
+.include cells/malup.spice
+
+* HARVESTER AND LOAD
+vsrc src 0 {vdd}
+rsrc src vin 20k
+xdut vin vout 0 malup
+cload vout 0 100p
+vmeter vout nload 0
+bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
+
+* EXPECTED STEADY STATE
+* The ring's frequency follows the pin, so the macro starts near its tt steady state.
+.param from_below = 0
+.include benches/steady_state.inc
+
+.save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.xcore.p1) v(xdut.xcore.p2)
+.tran 20n 0.1m 0 50n
+
+.control
+run
+let vlo = v(xdut.vlo)
+let clk = v(xdut.clk)
+let p1 = v(xdut.xcore.p1)
+let p2 = v(xdut.xcore.p2)
+let ring = v(xdut.xosc.ring5)
+set wr_singlescale
+set wr_vecnames
+wrdata oscillator.dat vin vlo clk ring p1 p2
+rusage totaltime
+.endc
+.end

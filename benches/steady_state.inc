@@ -1,0 +1,17 @@
+* The pin sits below the source by the pump's input and the blocks' own draw. With
+* from_below = 1 the stages start well below their steady step, so that vout rises into its
+* window at every corner and a figure taken before it has settled errs low; otherwise they
+* start at the tt step at 230 kHz. Plate 1 starts low and plate 2 high, the reference at its
+* operating point and the hold released.
+.param vpin = {vdd - 20k * (5 * iload + 1.1p * 230k + 100n)}
+.param vstep = {from_below ? 0.75 * vpin - iload / (2 * 14p * 120k) : 0.99 * vpin - 0.4 * iload / (14p * 230k)}
+.ic v(vin)={vpin} v(vout)={vpin + 4 * vstep}
++ v(xdut.xcore.s1)={vpin + vstep} v(xdut.xcore.s2)={vpin + 2 * vstep} v(xdut.xcore.s3)={vpin + 3 * vstep}
++ v(xdut.xcore.a1)={vpin} v(xdut.xcore.a2)={vpin + vstep}
++ v(xdut.xcore.a3)={vpin + 2 * vstep} v(xdut.xcore.a4)={vpin + 3 * vstep}
++ v(xdut.xcore.b1)={vpin + vstep} v(xdut.xcore.b2)={vpin + 2 * vstep}
++ v(xdut.xcore.b3)={vpin + 3 * vstep} v(xdut.xcore.b4)={vpin + 4 * vstep}
++ v(xdut.xcore.p1)=0 v(xdut.xcore.p2)={vpin}
++ v(xdut.vlo)={vpin - 0.005} v(xdut.xref.pgate)={vpin - 0.165} v(xdut.xref.ngate)=0.157
++ v(xdut.xref.nsource)=0.06 v(xdut.ibias)=0.158 v(xdut.xosc.pbias)={vpin - 0.22}
++ v(xdut.xdrv.hold)=0 v(xdut.xdrv.detect)={vpin - 0.01} v(xdut.xdrv.charge)={vpin}

@@ -1,0 +1,196 @@
+import numpy as np
+import pytest
+
+import convert_post
+import oscillator_post
+import startup_post
+from signals import trapezoid
+from waveform import WaveformError
+
+# CONVERT
+
+def convert_run(write_run, pin_current=1.5e-6, length=600e-6, slope=0.0):
+    time = np.linspace(0, length, int(length / 10e-9) + 1)
+    return write_run("convert.dat", {
+        "time": time,
+        "vin": 0.38 + 0.005 * np.sin(2 * np.pi * 200e3 * time),
+        "vout": 1.5 + slope * (time - length),
+        "clk": trapezoid(time, 200e3, 0.0, 0.38, 20e-9),
+        "ipin": np.full_like(time, pin_current),
+        "iout": np.full_like(time, 200e-9),
+        "icore": np.full_like(time, 1.0e-6),
+    })
+
+
+def test_convert_known_answer(write_run):
+    figures = convert_post.measure(convert_run(write_run))
+    assert figures["vout"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["pin_nw"] == pytest.approx(0.38 * 1.5e-6 * 1e9, rel=1e-3)
+    assert figures["efficiency_pct"] == pytest.approx(100 * 1.5 * 0.2 / (0.38 * 1.5), rel=1e-3)
+    assert figures["pin_ripple_mv"] == pytest.approx(10.0, rel=1e-2)
+    assert figures["freq_khz"] == pytest.approx(200.0, rel=1e-4)
+    assert figures["core_na"] == pytest.approx(1000.0, rel=1e-4)
+    assert figures["others_na"] == pytest.approx(500.0, rel=1e-3)
+    assert figures["vout_rise_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_convert_reports_a_rising_vout(write_run):
+    # 20 V/s: the window holds 47 whole 5 us periods, so its second half sits 20 V/s * 117.5 us above the first
+    figures = convert_post.measure(convert_run(write_run, slope=20.0))
+    assert figures["vout_rise_mv"] == pytest.approx(2.35, rel=1e-2)
+
+
+def test_convert_rejects_a_falling_vout(write_run):
+    with pytest.raises(WaveformError, match="falls"):
+        convert_post.measure(convert_run(write_run, slope=-20.0))
+
+
+def test_convert_rejects_power_flowing_out_of_the_pin(write_run):
+    with pytest.raises(WaveformError):
+        convert_post.measure(convert_run(write_run, pin_current=-1e-6))
+
+
+def test_convert_fails_on_a_run_that_ended_early(write_run):
+    with pytest.raises(WaveformError, match="ended"):
+        convert_post.measure(convert_run(write_run, length=300e-6))
+
+
+def test_convert_fails_without_its_file(tmp_path):
+    with pytest.raises(WaveformError):
+        convert_post.measure(str(tmp_path))
+
+
+def test_post_script_exits_non_zero_on_a_missing_run(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        startup_post.main(startup_post.measure)
+    assert stop.value.code == 1
+    assert "error" in capsys.readouterr().err
+
+
+# STARTUP
+
+def startup_run(write_run, dip=0.0, iref_sag=1.0):
+    time = np.linspace(0, 500e-6, 50001)
+    pin = np.minimum(time / 50e-6, 1.0) * 0.4 - 0.05 * (time > 60e-6)
+    clock = np.where(time >= 20e-6, trapezoid(time, 250e3, 0.0, 1.0, 20e-9, delay=20e-6), 0.0) * pin
+    vout = np.clip((time - 30e-6) / (400e-6 - 30e-6), 0, None) * 0.9
+    # a dip of the given depth over one whole clock period, edge to edge
+    vout = vout - dip * ((time >= 200.01e-6) & (time < 204.01e-6))
+    iref = 10e-9 * np.clip(time / 15e-6, 0, 1) * np.where((time > 100e-6) & (time < 120e-6), iref_sag, 1.0)
+    return write_run("startup.dat", {"time": time, "vin": pin, "vout": vout, "clk": clock, "iref": iref})
+
+
+def test_startup_known_answer(write_run):
+    figures = startup_post.measure(startup_run(write_run, iref_sag=0.7))
+    assert figures["t_vout_us"] == pytest.approx(400.0, abs=0.1)
+    assert figures["vout_reached"] == 1.0
+    assert figures["t_ref_us"] == pytest.approx(13.5, abs=0.05)
+    # the first full period starts at the edge at 20 us and closes at 24 us
+    assert figures["t_osc_us"] == pytest.approx(24.0, abs=0.05)
+    assert figures["vout_fall_mv"] == 0.0
+    assert figures["pin_min_v"] == pytest.approx(0.35, abs=1e-6)
+    assert figures["iref_min_pct"] == pytest.approx(70.0, abs=0.1)
+    assert figures["missed_periods"] == 0
+    assert figures["vout_first_period_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_startup_measures_a_fall(write_run):
+    figures = startup_post.measure(startup_run(write_run, dip=20e-3))
+    # the period average falls by the dip less the ramp's rise over one period
+    rise = 0.9 * 4e-6 / 370e-6
+    assert figures["vout_fall_mv"] == pytest.approx(1e3 * (20e-3 - rise), rel=1e-2)
+
+
+def test_startup_ignores_a_fall_below_the_simulator_resolution(write_run):
+    time = np.linspace(0, 200e-6, 20001)
+    vout = np.full_like(time, 0.5) - 0.5e-6 * (time > 100e-6)
+    vout[-1] = 0.95
+    clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
+    folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": vout,
+                                       "clk": clock, "iref": np.full_like(time, 1e-8)})
+    assert startup_post.measure(folder)["vout_fall_mv"] == 0.0
+
+
+def test_startup_counts_missed_periods(write_run):
+    time = np.linspace(0, 300e-6, 30001)
+    clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
+    clock[(time > 100e-6) & (time < 116e-6)] = 0.0
+    folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4),
+                                       "vout": time / 300e-6, "clk": clock, "iref": np.full_like(time, 1e-8)})
+    figures = startup_post.measure(folder)
+    assert figures["missed_periods"] == 1
+    assert figures["vout_reached"] == 1.0
+    assert figures["t_vout_us"] == pytest.approx(270.0, abs=0.1)
+
+
+def startup_short_of_target(write_run, length):
+    time = np.linspace(0, length, int(length / 10e-9) + 1)
+    clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
+    return write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": 0.8 * time / length,
+                                     "clk": clock, "iref": np.full_like(time, 1e-8)})
+
+
+def test_startup_that_never_reaches_the_target_reports_the_whole_run(write_run):
+    figures = startup_post.measure(startup_short_of_target(write_run, 1.1e-3))
+    assert figures["vout_reached"] == 0.0
+    assert figures["t_vout_us"] == pytest.approx(1100.0)
+
+
+def test_startup_that_ended_early_fails(write_run):
+    with pytest.raises(WaveformError, match="ended"):
+        startup_post.measure(startup_short_of_target(write_run, 0.5e-3))
+
+
+def test_startup_without_a_clock_fails(write_run):
+    time = np.linspace(0, 100e-6, 1001)
+    folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": 0 * time,
+                                       "clk": 0.1 * np.sin(2 * np.pi * 1e5 * time) + 0.2,
+                                       "iref": np.full_like(time, 1e-8)})
+    with pytest.raises(WaveformError):
+        startup_post.measure(folder)
+
+
+# OSCILLATOR
+
+def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False):
+    time = np.linspace(0, 100e-6, 50001)
+    ring = trapezoid(time, 230e3, 0.0, 0.37, 100e-9)
+    clock = trapezoid(time, 230e3, 0.0, 0.38, 20e-9, delay=0.2e-6)
+    if glitch:
+        # a short drop in the middle of every high half period
+        phase = np.mod(time - 0.2e-6, 1 / 230e3) * 230e3
+        clock = np.where((phase > 0.25) & (phase < 0.26), 0.0, clock)
+    return write_run("oscillator.dat", {
+        "time": time, "vin": np.full_like(time, 0.38), "vlo": np.full_like(time, 0.37), "clk": clock,
+        "ring": ring,
+        "p1": trapezoid(time, 230e3, 0.0, swing1, 20e-9, delay=0.3e-6),
+        "p2": trapezoid(time, 230e3, 0.0, swing2, 20e-9, delay=0.3e-6 + 0.5 / 230e3),
+    })
+
+
+def test_oscillator_known_answer(write_run):
+    figures = oscillator_post.measure(oscillator_run(write_run))
+    assert figures["freq_khz"] == pytest.approx(230.0, rel=1e-4)
+    assert figures["swing_pct"] == pytest.approx(100 * 0.30 / 0.38, rel=1e-4)
+    assert figures["clk_swing_pct"] == pytest.approx(100.0, rel=1e-4)
+    assert figures["transitions_per_period"] == pytest.approx(2.0)
+
+
+def test_oscillator_takes_the_smaller_swing_in_either_order(write_run):
+    figures = oscillator_post.measure(oscillator_run(write_run, swing1=0.30, swing2=0.38))
+    assert figures["swing_pct"] == pytest.approx(100 * 0.30 / 0.38, rel=1e-4)
+
+
+def test_oscillator_counts_a_glitching_restorer(write_run):
+    figures = oscillator_post.measure(oscillator_run(write_run, glitch=True))
+    assert figures["transitions_per_period"] == pytest.approx(4.0)
+
+
+def test_oscillator_with_a_stopped_ring_fails(write_run):
+    time = np.linspace(0, 100e-6, 1001)
+    flat = np.full_like(time, 0.37)
+    folder = write_run("oscillator.dat", {"time": time, "vin": flat, "vlo": flat, "clk": flat, "ring": flat,
+                                          "p1": flat, "p2": flat})
+    with pytest.raises(WaveformError):
+        oscillator_post.measure(folder)
