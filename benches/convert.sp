@@ -40,6 +40,5 @@ let icore = icore + @n.xdut.xcore.xmr4.nsg13_lv_nmos[igd] + @n.xdut.xcore.xmr4.n
 set wr_singlescale
 set wr_vecnames
 wrdata convert.dat vin vout clk ipin iout icore
-rusage totaltime
 .endc
 .end

@@ -28,6 +28,5 @@ let ring = v(xdut.xosc.ring5)
 set wr_singlescale
 set wr_vecnames
 wrdata oscillator.dat vin vlo clk ring p1 p2
-rusage totaltime
 .endc
 .end

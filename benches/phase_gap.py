@@ -2,7 +2,8 @@ import concurrent.futures
 import os
 import re
 import subprocess
-import sys
+
+import record
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice")
@@ -61,14 +62,8 @@ def main():
     for gap, figures in rows:
         lines.append(f"| {gap} | {figures['vout']:.3f} | {figures['pin_nw']:.1f} | {figures['efficiency_pct']:.1f} | "
                      f"{figures['backflow_pc']:.3f} | {figures['vout_drift_mv']:.1f} |")
-    with open(RECORD, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print("\n".join(lines))
+    record.write(RECORD, lines)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (RuntimeError, subprocess.TimeoutExpired) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    record.main(main, RuntimeError, subprocess.TimeoutExpired)

@@ -30,6 +30,5 @@ let iref = @n.xdut.xosc.xndiode.nsg13_lv_nmos[ids]
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat vin vout clk iref
-rusage totaltime
 .endc
 .end

@@ -2,7 +2,7 @@
 
 * FINAL INVERTERS
 xmp1 p1 phi1_pg vin vin sg13_lv_pmos w=48u l=0.2u ng=8    ; gate charge of a 60u/0.13u device, 2.2x its current at ss and 0 C
-xmn1 p1 phi1_ng vss vss sg13_lv_nmos w=12u l=0.5u ng=4    ; long L for low Vth, at the gate load agreed with the driver
+xmn1 p1 phi1_ng vss vss sg13_lv_nmos w=12u l=0.5u ng=4    ; long L for low Vth, at the gate load malup_drv is sized for
 xmp2 p2 phi2_pg vin vin sg13_lv_pmos w=48u l=0.2u ng=8    ; same as xmp1
 xmn2 p2 phi2_ng vss vss sg13_lv_nmos w=12u l=0.5u ng=4    ; same as xmn1
 
