@@ -8,15 +8,15 @@ clocked by a current-starved ring oscillator, which a subthreshold beta-multipli
 Break-before-make drivers set the two pump phases.
 
 ```
- vin ──┬──────────────┬──────────────┬──────────────────────┐
-       │              │              │                      │
-  ┌────┴─────┐  vlo ┌─┴──────────┐ clk ┌─┴──────────┐ gate ┌───┴──────────┐
-  │malup_ref ├─────►│ malup_osc  ├────►│ malup_drv  ├─────►│ malup_core   ├──► vout
-  │rhigh     │ibias │ 5-stage    │     │ splitter,  │drives│ final inv.,  │
-  │filter,   ├─────►│ starved    │     │ hold,      │ (4)  │ 4 stages,    │
-  │beta mult.│      │ ring,      │     │ break-     │      │ 8 x 14 pF,   │
-  └──────────┘      │ Schmitt    │     │ before-make│      │ 70 pF on vin │
-                    └────────────┘     └────────────┘      └──────────────┘
+ vin ──────┬────────────────┬──────────────────┬───────────────────┐
+           │                │                  │                   │
+     ┌─────┴─────┐ vlo ┌────┴──────┐ clk ┌─────┴──────┐ gates ┌────┴─────────┐
+     │ malup_ref ├────►│ malup_osc ├────►│ malup_drv  ├──────►│ malup_core   ├──► vout
+     │ rhigh     │     │ 5-stage   │     │ splitter,  │  (4)  │ final inv.,  │
+     │ filter,   ├────►│ starved   │     │ start-up   │       │ 4 stages,    │
+     │ beta mult.│ibias│ ring,     │     │ hold, break│       │ 8 x 14 pF,   │
+     └───────────┘     │ Schmitt   │     │ before make│       │ 70 pF on vin │
+                       └───────────┘     └────────────┘       └──────────────┘
 ```
 
 ## Results
@@ -66,6 +66,7 @@ from requirements.txt on first use.
 | `make test` | the unit tests of the measurement scripts, then `signoff run` on every configuration in signoff/ |
 | `make sim BENCH=startup CORNER=ss_cold` | one bench at one corner |
 | `make phase-gap` | the phase-gap sweep of the pump bench at tt, written to doc/phase_gap.md |
+| `make bench-times` | the run time of every bench of the last sign-off run, written to doc/bench_times.md |
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over
 the corners and mismatch and judges every figure against the locked limits in
@@ -79,8 +80,8 @@ that everything that failed is on signoff/pending, and it is not a sign-off.
 | cells/ | one hand-written SPICE subcircuit per leaf block, and the top malup.spice |
 | benches/ | the ngspice decks (convert, startup, oscillator, pump) and their Python measurement scripts |
 | signoff/ | the configuration, the locked limits copied from the specification, and the pending list |
-| doc/ | design review table, failure log, phase-gap record |
-| tests/ | unit tests of the measurement scripts; their inputs in tests/cases/ |
+| doc/ | design review table, failure log, phase-gap and bench-time records |
+| tests/ | unit tests of the measurement scripts, with their inputs in tests/cases/ |
 | model/, layout/ | the real-number model and the drawn core, not built yet |
 
 Python 3 with numpy, scipy, matplotlib and pytest from PyPI serves the measurement scripts and tests.

@@ -83,4 +83,12 @@ bench at ff and 70 C takes about 16 CPU-minutes.
 **Convert at ss, 0 C did not settle in 0.6 ms.** Started from the node voltages that fit tt, vout
 fell through the whole measurement window at ss and 0 C, so its figure was too high. The
 steady-state start now sits well below the tt values, so that an unsettled vout rises and errs low,
-and the measurement refuses a window across which vout falls by more than 2 mV.
+and the measurement refuses a window across which vout falls by more than 2 mV. At ss, 0 C vout
+still falls from the lower start (11.6 mV across the window), so that corner stays open until the
+bench gets a start that holds below its steady state.
+
+**Oscillator bench read a pin that was still settling.** With the low start of the convert bench the
+pump draws extra current, the pin sits 20 to 30 mV low and the ring, whose frequency follows Iref
+over Vin, ran fast: 505 kHz at ff, 70 C. The oscillator bench starts near the tt steady state
+instead, and the ring's timing capacitors grew from 1.3 to 1.4 um wide, which gives 92.8 kHz at
+ss, 0 C, 0.60 V and 427.9 kHz at ff, 70 C, 0.40 V.
