@@ -34,7 +34,7 @@ def main(runs=RUNS, destination=RECORD):
         "ngspice log. Each run has one thread, and the whole run kept about seven of the eight cores",
         "busy, so these are close to the CPU seconds and no less.",
         "",
-        "| Bench | Runs | Seconds at tt, nominal | Longest run (s) | Where | All runs (CPU min) |",
+        "| Bench | Runs | Seconds at tt, nominal | Longest run (s) | Where | All runs (min) |",
         "|---|---|---|---|---|---|",
     ]
     for bench in sorted({row[0] for row in rows}):

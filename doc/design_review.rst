@@ -32,7 +32,7 @@ not yet built says so.
      - Budget the line as 2N f (Cpar alpha Vin + Cbp Vin) with Cpar held at
        2%.
      - convert at tt, 0 and 200 nA, prints the core's supply current apart
-       (core_na) beside the other blocks' (others_na). Schematic, sign-off run of make test, tt, 0.40 V: the core draws 1325 nA at 200 nA (1000 nA of pump input, the rest parasitic and the last of the settling charge) and 321 nA unloaded. The pump bench, settled, gives 234 nA of parasitic current against 240 nA from the formula.
+       (core_na) beside the other blocks' (others_na). Schematic, sign-off run of make test, tt, 0.40 V: the core draws 1325 nA at 200 nA (1000 nA of pump input, the rest parasitic and the last of the settling charge) and 321 nA unloaded. A one-off run of the pump bench on the schematic core at tt and 230 kHz (benches/pump.sp, outside CI), settled, gives 234 nA of parasitic current against 240 nA from the formula.
    * - R3
      - At ss_cold and 0.60 V the ring runs at 86 to 90 kHz, 7 to 13% above
        its lower limit.

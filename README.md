@@ -42,13 +42,13 @@ states for the extracted core are judged on the schematic core until the core is
 | Monotonic start-up (fall of the period average) | 0 mV | 0.009 to 0.040 mV | ss_cold | open |
 | Clock frequency, 0.40 to 0.60 V, every corner | 80 to 500 kHz | 92.8 to 427.9 kHz | ss_cold 0.60 V, ff_hot 0.40 V | met |
 | Clock frequency, mismatch | 80 to 500 kHz | 85.8 to 327.3 kHz | tt | met |
-| Clock swing against the pin, 0.35 and 0.60 V | at least 95% | 97 to 107%, but 0.06% at ss_cold, 0.35 V | ss_cold 0.35 V | open |
+| Clock swing against the pin, 0.35 and 0.60 V | at least 95% | 100 to 107%, but 0.06% at ss_cold, 0.35 V | ss_cold 0.35 V | open |
 | Model against transistors | at most 40 mV | no model yet | | open |
 
 Other figures of the same run at tt, 0.40 V, 200 nA: pin 0.371 V, pin ripple 21.8 mV, clock 216 kHz,
 the core's own supply 1325 nA and the reference, oscillator and driver together 103 nA. The
-pump bench on the schematic core gives 1.76 V at 230 kHz and 1.59 V at 80 kHz (tt), and the
-phase-gap sweep is in doc/phase_gap.md (`make phase-gap`). doc/bench_times.md lists the run time of
+pump bench on the schematic core alone gives 1.762 V at tt and 230 kHz, in the phase-gap sweep of
+doc/phase_gap.md (`make phase-gap`, gap 0). doc/bench_times.md lists the run time of
 every bench (`make bench-times`).
 
 The rows that still miss, and every part not built yet, are listed in signoff/pending with their
