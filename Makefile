@@ -9,7 +9,7 @@ BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo sim test unit signoff phase-gap bench-times
+.PHONY: all demo sim test unit signoff phase-gap bench-times crossings
 
 all: test
 
@@ -51,3 +51,7 @@ phase-gap: $(VENV)/bin/python
 
 bench-times: $(VENV)/bin/python
 	python benches/bench_times.py
+
+# OUTSIDE CI
+crossings: $(VENV)/bin/python
+	python benches/crossings.py

@@ -2,7 +2,8 @@ import os
 
 import numpy as np
 
-from waveform import WaveformError, average, crossings, main, read_wrdata, require_length, span, whole_periods
+from waveform import (WaveformError, average, crossings, main, phase_shares, read_wrdata, require_length, span,
+                      whole_periods)
 
 SETTLED = 0.3           # share of the run left for settling
 RUN_LENGTH = 0.1e-3     # s, as in the deck
@@ -39,11 +40,17 @@ def measure(directory):
     if transitions == 0:
         raise WaveformError("the clock does not switch while the ring runs")
 
+    # PHASE OVERLAP
+    shares = phase_shares(time, wave["p1"], wave["p2"], pin, start, stop)
+
     return {
         "freq_khz": 1e-3 * periods / (stop - start),
         "swing_pct": 100 * min(swing(time, wave["p1"], pin, edges), swing(time, wave["p2"], pin, edges)),
         "clk_swing_pct": 100 * swing(time, wave["clk"], pin, edges),
         "transitions_per_period": transitions / periods,
+        "both_high_pct": 100 * shares["both_high"],
+        "neither_low_pct": 100 * shares["neither_low"],
+        "both_low_pct": 100 * shares["both_low"],
         "vin_pin": average(time, pin, start, stop),
     }
 

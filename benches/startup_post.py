@@ -12,6 +12,8 @@ BAND = 0.02             # V, hysteresis of the clock's mid-level crossings
 EDGE_START = 0.0        # s, start of the Vin edge in the deck
 EDGE_LENGTH = 50e-6     # s
 RUN_LENGTH = 1.1e-3     # s, where the deck stops if vout never reaches TARGET
+RISE_FROM = 0.3         # V, the climb over which the mean output current is taken
+RISE_TO = 0.6           # V
 
 
 def full_swing_edges(time, clock, pin):
@@ -38,14 +40,24 @@ def largest_fall(time, vout, edges, stop):
     return fall if fall >= RESOLUTION else 0.0
 
 
-def measure(directory):
-    wave = read_wrdata(os.path.join(directory, "startup.dat"),
-                       ["vin", "vout", "clk", "iref"])
+def rise_current(time, vout, iout, stop):
+    """Mean output current while vout climbs from RISE_FROM to RISE_TO, or to stop if it never gets there."""
+    begin = first_reach(time, vout, RISE_FROM)
+    if begin is None or begin >= stop:
+        return 0.0
+    end = first_reach(time, vout, RISE_TO)
+    end = stop if end is None or end > stop else end
+    return average(time, iout, begin, end) if end > begin else 0.0
+
+
+def start_figures(wave, edge_start, run_length, edge_length=EDGE_LENGTH):
+    """Figures of a start that begins with a Vin edge at edge_start, in a run that stops at most
+    run_length after it."""
     time, pin, vout, clock, iref = (wave[name] for name in ["time", "vin", "vout", "clk", "iref"])
 
     # OUTPUT
     reached = crossings(time, vout, TARGET, +1)
-    if len(reached) == 0 and time[-1] < 0.999 * RUN_LENGTH:
+    if len(reached) == 0 and time[-1] < edge_start + 0.999 * run_length:
         raise WaveformError(f"the run ended at {time[-1] * 1e6:.1f} us, before vout reached {TARGET} V")
     stop = reached[0] if len(reached) else time[-1]
 
@@ -70,17 +82,26 @@ def measure(directory):
     after = time >= t_ref
 
     return {
-        "t_vout_us": 1e6 * (stop - EDGE_START),
+        "t_vout_us": 1e6 * (stop - edge_start),
         "vout_reached": 1.0 if len(reached) else 0.0,
-        "t_ref_us": 1e6 * (t_ref - EDGE_START),
-        "t_osc_us": 1e6 * (t_osc - EDGE_START),
+        "t_ref_us": 1e6 * (t_ref - edge_start),
+        "t_osc_us": 1e6 * (t_osc - edge_start),
         "vout_fall_mv": 1e3 * largest_fall(time, vout, edges, stop),
-        "pin_min_v": float(np.min(pin[time >= EDGE_START + EDGE_LENGTH])),
+        "iout_rise_na": 1e9 * rise_current(time, vout, wave["iout"], stop),
+        "pin_min_v": float(np.min(pin[time >= edge_start + edge_length])) if time[-1] > edge_start + edge_length else 0.0,
         "iref_min_pct": 100 * float(np.min(iref[after])) / final,
         "iref_final_na": 1e9 * final,
         "missed_periods": missed,
         "vout_first_period_mv": 1e3 * float(np.interp(t_osc, time, vout)),
     }
+
+
+def measure(directory):
+    wave = read_wrdata(os.path.join(directory, "startup.dat"), ["vin", "vout", "clk", "iout", "iref"])
+    # a slow ramp outside CI sets both deck parameters
+    edge = float(os.environ.get("SIGNOFF_EDGE", EDGE_LENGTH))
+    length = float(os.environ.get("SIGNOFF_RUNTIME", RUN_LENGTH))
+    return start_figures(wave, EDGE_START, length, edge)
 
 
 if __name__ == "__main__":

@@ -135,6 +135,20 @@ def negative_charge(time, current, start, stop):
     return -average(time, np.minimum(current, 0.0), start, stop) * (stop - start)
 
 
+def phase_shares(time, plate1, plate2, pin, start, stop, points=200001):
+    """Shares of [start, stop] with both plates above half the pin, with neither below a tenth
+    of it, and with both below half of it."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise WaveformError(f"phase window {start:.3e} to {stop:.3e} s lies outside the run")
+    grid = np.linspace(start, stop, points)
+    first, second, supply = (np.interp(grid, time, wave) for wave in (plate1, plate2, pin))
+    return {
+        "both_high": float(np.mean((first > 0.5 * supply) & (second > 0.5 * supply))),
+        "neither_low": float(np.mean((first > 0.1 * supply) & (second > 0.1 * supply))),
+        "both_low": float(np.mean((first < 0.5 * supply) & (second < 0.5 * supply))),
+    }
+
+
 def peak_to_peak(time, value, start, stop):
     inner = span(time, start, stop)
     if inner.stop <= inner.start:

@@ -78,7 +78,10 @@ def startup_run(write_run, dip=0.0, iref_sag=1.0):
     # a dip of the given depth over one whole clock period, edge to edge
     vout = vout - dip * ((time >= 200.01e-6) & (time < 204.01e-6))
     iref = 10e-9 * np.clip(time / 15e-6, 0, 1) * np.where((time > 100e-6) & (time < 120e-6), iref_sag, 1.0)
-    return write_run("startup.dat", {"time": time, "vin": pin, "vout": vout, "clk": clock, "iref": iref})
+    # 1 uA while vout climbs from 0.3 to 0.6 V, 5 uA before and after
+    iout = np.where((vout >= 0.3) & (vout <= 0.6), 1e-6, 5e-6)
+    return write_run("startup.dat", {"time": time, "vin": pin, "vout": vout, "clk": clock, "iout": iout,
+                                     "iref": iref})
 
 
 def test_startup_known_answer(write_run):
@@ -93,6 +96,7 @@ def test_startup_known_answer(write_run):
     assert figures["iref_min_pct"] == pytest.approx(70.0, abs=0.1)
     assert figures["missed_periods"] == 0
     assert figures["vout_first_period_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["iout_rise_na"] == pytest.approx(1000.0, rel=1e-3)
 
 
 def test_startup_measures_a_fall(write_run):
@@ -108,7 +112,8 @@ def test_startup_ignores_a_fall_below_the_simulator_resolution(write_run):
     vout[-1] = 0.95
     clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
     folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": vout,
-                                       "clk": clock, "iref": np.full_like(time, 1e-8)})
+                                       "clk": clock, "iout": np.full_like(time, 1e-6),
+                                       "iref": np.full_like(time, 1e-8)})
     assert startup_post.measure(folder)["vout_fall_mv"] == 0.0
 
 
@@ -117,7 +122,8 @@ def test_startup_counts_missed_periods(write_run):
     clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
     clock[(time > 100e-6) & (time < 116e-6)] = 0.0
     folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4),
-                                       "vout": time / 300e-6, "clk": clock, "iref": np.full_like(time, 1e-8)})
+                                       "vout": time / 300e-6, "clk": clock, "iout": np.full_like(time, 1e-6),
+                                       "iref": np.full_like(time, 1e-8)})
     figures = startup_post.measure(folder)
     assert figures["missed_periods"] == 1
     assert figures["vout_reached"] == 1.0
@@ -128,7 +134,8 @@ def startup_short_of_target(write_run, length):
     time = np.linspace(0, length, int(length / 10e-9) + 1)
     clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
     return write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": 0.8 * time / length,
-                                     "clk": clock, "iref": np.full_like(time, 1e-8)})
+                                     "clk": clock, "iout": np.full_like(time, 1e-6),
+                                       "iref": np.full_like(time, 1e-8)})
 
 
 def test_startup_that_never_reaches_the_target_reports_the_whole_run(write_run):
@@ -146,14 +153,14 @@ def test_startup_without_a_clock_fails(write_run):
     time = np.linspace(0, 100e-6, 1001)
     folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": 0 * time,
                                        "clk": 0.1 * np.sin(2 * np.pi * 1e5 * time) + 0.2,
-                                       "iref": np.full_like(time, 1e-8)})
+                                       "iout": np.full_like(time, 1e-6), "iref": np.full_like(time, 1e-8)})
     with pytest.raises(WaveformError):
         startup_post.measure(folder)
 
 
 # OSCILLATOR
 
-def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False):
+def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False, lag=0.0):
     time = np.linspace(0, 100e-6, 50001)
     ring = trapezoid(time, 230e3, 0.0, 0.37, 100e-9)
     clock = trapezoid(time, 230e3, 0.0, 0.38, 20e-9, delay=0.2e-6)
@@ -165,7 +172,7 @@ def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False):
         "time": time, "vin": np.full_like(time, 0.38), "vlo": np.full_like(time, 0.37), "clk": clock,
         "ring": ring,
         "p1": trapezoid(time, 230e3, 0.0, swing1, 20e-9, delay=0.3e-6),
-        "p2": trapezoid(time, 230e3, 0.0, swing2, 20e-9, delay=0.3e-6 + 0.5 / 230e3),
+        "p2": trapezoid(time, 230e3, 0.0, swing2, 20e-9, delay=0.3e-6 + 0.5 / 230e3 + lag),
     })
 
 
@@ -185,6 +192,28 @@ def test_oscillator_takes_the_smaller_swing_in_either_order(write_run):
 def test_oscillator_counts_a_glitching_restorer(write_run):
     figures = oscillator_post.measure(oscillator_run(write_run, glitch=True))
     assert figures["transitions_per_period"] == pytest.approx(4.0)
+
+
+def test_oscillator_phase_shares_of_crossing_plates(write_run):
+    # 20 ns edges crossing near mid-swing: plate 1 passes half the pin 10 ns into its rise, plate 2
+    # (0.30 V swing) 7.33 ns into its fall, so both are low for 2.67 ns at each of two edges; both
+    # are above a tenth of the pin from 2 ns into one edge until 17.47 ns into the other
+    figures = oscillator_post.measure(oscillator_run(write_run))
+    assert figures["both_high_pct"] == pytest.approx(0.0, abs=1e-3)
+    assert figures["both_low_pct"] == pytest.approx(100 * 2 * (10 - 20 * 0.11 / 0.30) * 1e-9 * 230e3, rel=0.02)
+    assert figures["neither_low_pct"] == pytest.approx(100 * 2 * (20 * 0.262 / 0.30 - 2) * 1e-9 * 230e3, rel=0.01)
+
+
+@pytest.mark.parametrize("lag, high, low", [(100e-9, "rise", "fall"), (-100e-9, "fall", "rise")])
+def test_oscillator_phase_shares_of_a_late_plate(write_run, lag, high, low):
+    # plate 2 lags by 100 ns: both are high for 100 ns after the rise of plate 1 (or its fall when
+    # plate 2 leads) and both low for 100 ns at the other edge; neither is below a tenth of the pin
+    # from 2 ns into the rise of plate 1 until 18 ns into the fall of plate 2
+    figures = oscillator_post.measure(oscillator_run(write_run, swing2=0.38, lag=lag))
+    share = 100 * 100e-9 * 230e3
+    assert figures["both_high_pct"] == pytest.approx(share, rel=0.01)
+    assert figures["both_low_pct"] == pytest.approx(share, rel=0.01)
+    assert figures["neither_low_pct"] == pytest.approx(100 * 116e-9 * 230e3, rel=0.01)
 
 
 def test_oscillator_with_a_stopped_ring_fails(write_run):

@@ -1,0 +1,78 @@
+import os
+import subprocess
+import sys
+
+import record
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+OUT = os.path.join(ROOT, "build", "crossings")
+RECORD = os.path.join(ROOT, "doc", "crossings.md")
+CORES = os.environ.get("CROSSING_CORES", "2")
+
+# name, what it shows, configuration, bench, further arguments of signoff sim
+RUNS = [
+    ("oscillator_crossings", "ref, oscillator and drive at the crossing corners, Vin 0.35 and 0.60 V",
+     "benches/crossings.toml", "oscillator",
+     ["--corner", "ss_hot,ff_cold", "--samples", "0", "--at", "vdd=0.35,0.6"]),
+    ("pump_crossings", "schematic core at the crossing corners, Vin 0.35 and 0.60 V",
+     "benches/crossings_core.toml", "pump",
+     ["--corner", "ss_hot,ff_cold", "--samples", "0", "--at", "vdd=0.35,0.6"]),
+    ("mismatch_slow", "ten mismatch samples at ss_cold, Vin 0.60 V, unloaded",
+     "signoff/malup.toml", "oscillator",
+     ["--corner", "ss_cold", "--samples", "10", "--at", "vdd=0.6", "--at", "iload=0"]),
+    ("mismatch_fast", "ten mismatch samples at ff_hot, Vin 0.40 V, 200 nA",
+     "signoff/malup.toml", "oscillator",
+     ["--corner", "ff_hot", "--samples", "10", "--at", "vdd=0.4", "--at", "iload=2e-7"]),
+    ("ramp_10ms", "start-up at tt with a 10 ms Vin ramp to 0.40 V, 100 nA",
+     "signoff/malup.toml", "startup",
+     ["--corner", "tt", "--samples", "0", "--at", "vdd=0.4", "--at", "iload=1e-7",
+      "--at", "edge=10e-3", "--at", "runtime=12e-3"]),
+]
+
+
+def table(folder):
+    """The specification table that signoff sim left, or None."""
+    path = os.path.join(folder, "spec", "table.md")
+    if not os.path.isfile(path):
+        return None
+    with open(path) as handle:
+        return [line.rstrip("\n") for line in handle if line.strip()]
+
+
+def run(name, config, bench, arguments):
+    folder = os.path.join(OUT, name)
+    command = ["signoff", "sim", "-j", CORES, "--out", folder, config, bench] + arguments
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return " ".join(command[:2] + command[5:]), result, table(folder)
+
+
+def main(selected=None):
+    lines = [
+        "# Crossings",
+        "",
+        "Made by `make crossings` (benches/crossings.py), outside CI, on the schematic. Each block's",
+        "shortest bench runs at the corners that the specification's ranges allow beyond the sign-off's",
+        "three: ss at 70 C with the passives at bcs (ss_hot) and ff at 0 C with the passives at wcs",
+        "(ff_cold), at Vin 0.35 and 0.60 V. The mismatch runs at the two ends of the frequency band and",
+        "a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` printed.",
+    ]
+    failed = []
+    for name, about, config, bench, arguments in RUNS:
+        if selected and name not in selected:
+            continue
+        command, result, rows = run(name, config, bench, arguments)
+        lines += ["", f"## {about}", "", f"`{command}`", ""]
+        if rows is None:
+            failed.append(name)
+            tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
+            lines.append(f"The run failed with exit status {result.returncode} and gave no figures: "
+                         + " ".join(tail))
+        else:
+            lines += rows
+    record.write(RECORD, lines)
+    if failed:
+        raise RuntimeError(f"no figures from {', '.join(failed)}")
+
+
+if __name__ == "__main__":
+    record.main(lambda: main(sys.argv[1:]), OSError, RuntimeError)
