@@ -3,6 +3,7 @@ import pytest
 
 import convert_post
 import oscillator_post
+import restart_post
 import startup_post
 from signals import trapezoid
 from waveform import WaveformError
@@ -223,3 +224,57 @@ def test_oscillator_with_a_stopped_ring_fails(write_run):
                                           "p1": flat, "p2": flat})
     with pytest.raises(WaveformError):
         oscillator_post.measure(folder)
+
+
+# RESTART
+
+def restart_run(write_run, left=1e-3, lift=0.0):
+    time = np.linspace(0, 800e-6, 80001)
+    back = 320e-6
+    source = np.interp(time, [0, 20e-6, 70e-6, back, back + 50e-6, 1], [0.4, 0.4, 0.0, 0.0, 0.4, 0.4])
+    pin = 0.95 * source
+    clock = np.where(time >= 400e-6, trapezoid(time, 250e3, 0.0, 1.0, 20e-9, delay=400e-6), 0.0) * pin
+    drained = np.interp(time, [0, 200e-6], [1.5, left])
+    climb = np.clip((time - 400e-6) / 300e-6, 0, None) * 0.9
+    vout = np.where(time < 400e-6, drained, left + climb)
+    # a lift while Vin returns, drained again before the clock starts
+    vout = vout + lift * np.interp(time, [0, back, back + 50e-6, 390e-6, 1], [0, 0, 1, 0, 0])
+    iref = 10e-9 * np.clip((time - back) / 15e-6, 0, 1)
+    return write_run("restart.dat", {"time": time, "source": source, "vin": pin, "vout": vout, "clk": clock,
+                                     "iout": np.full_like(time, 1e-6), "iref": iref})
+
+
+def test_restart_known_answer(write_run):
+    figures = restart_post.measure(restart_run(write_run))
+    # times count from the start of the return edge at 320 us
+    # vout climbs from 1 mV at 0.9 V per 300 us from 400 us on
+    assert figures["t_vout_us"] == pytest.approx(400.0 + 300.0 * 0.899 / 0.9 - 320.0, abs=0.05)
+    assert figures["t_osc_us"] == pytest.approx(404.0 - 320.0, abs=0.1)
+    assert figures["t_ref_us"] == pytest.approx(13.5, abs=0.1)
+    assert figures["vout_left_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["vout_fall_mv"] == 0.0
+
+
+def test_restart_sees_a_lift_that_drains_before_the_clock(write_run):
+    figures = restart_post.measure(restart_run(write_run, lift=15e-3))
+    # the lift falls from 15 mV at 370 us to nothing at 390 us, 3.75 mV between 5 us windows
+    assert figures["vout_fall_mv"] == pytest.approx(3.75, rel=0.02)
+
+
+def test_restart_that_did_not_empty_vout_fails(write_run):
+    with pytest.raises(WaveformError, match="did not empty"):
+        restart_post.measure(restart_run(write_run, left=0.2))
+
+
+def test_restart_without_a_return_fails(write_run):
+    time = np.linspace(0, 100e-6, 1001)
+    flat = np.full_like(time, 0.4)
+    folder = write_run("restart.dat", {"time": time, "source": flat, "vin": flat, "vout": flat, "clk": flat,
+                                       "iout": flat, "iref": flat})
+    with pytest.raises(WaveformError, match="never drops"):
+        restart_post.measure(folder)
+
+
+def test_restart_fails_without_its_file(tmp_path):
+    with pytest.raises(WaveformError):
+        restart_post.measure(str(tmp_path))

@@ -5,7 +5,7 @@ import pytest
 
 from conftest import CASES
 from signals import trapezoid
-from waveform import (WaveformError, average, crossings, negative_charge, peak_to_peak, read_wrdata,
+from waveform import (WaveformError, average, crossings, negative_charge, peak_to_peak, phase_shares, read_wrdata,
                       whole_periods)
 
 
@@ -84,3 +84,10 @@ def test_negative_charge_takes_only_the_reverse_part():
 def test_peak_to_peak():
     time = np.linspace(0, 1, 101)
     assert peak_to_peak(time, 0.38 + 0.005 * np.sin(2 * np.pi * 3 * time), 0, 1) == pytest.approx(0.01, rel=1e-3)
+
+
+def test_phase_shares_outside_the_run_fail():
+    time = np.linspace(0, 10e-6, 101)
+    flat = np.full_like(time, 0.4)
+    with pytest.raises(WaveformError, match="outside"):
+        phase_shares(time, flat, flat, flat, 5e-6, 20e-6)
