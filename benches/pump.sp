@@ -14,12 +14,19 @@ bload vsink 0 i={iload}*min(1, max(v(vsink), 0)/50m)
 
 * PHASE DRIVES
 * Plate 1 starts low and plate 2 high, as the initial conditions below assume.
+* Each gate is fed through the output resistance of a malup_drv output stage (4u and 5u at
+* L 0.13 um, 23 to 31 kohm at tt and 0.40 V), so the final inverters see real edges.
+.param rdrv=25k
 .param rise1={start + gap/2} fall1={start + period/2 - gap/2}
 .param fall2={start - gap/2} rise2={start + period/2 + gap/2}
-vpg1 phi1_pg 0 pulse({vdd} 0 {rise1} {edge} {edge} {fall1 - bbm - edge - rise1 - edge} {period})
-vng1 phi1_ng 0 pulse({vdd} 0 {rise1 - bbm - edge} {edge} {edge} {fall1 - rise1 + bbm} {period})
-vpg2 phi2_pg 0 pulse(0 {vdd} {fall2 - bbm - edge} {edge} {edge} {rise2 - fall2 + bbm} {period})
-vng2 phi2_ng 0 pulse(0 {vdd} {fall2} {edge} {edge} {rise2 - bbm - edge - fall2 - edge} {period})
+vpg1 drive1_pg 0 pulse({vdd} 0 {rise1} {edge} {edge} {fall1 - bbm - edge - rise1 - edge} {period})
+vng1 drive1_ng 0 pulse({vdd} 0 {rise1 - bbm - edge} {edge} {edge} {fall1 - rise1 + bbm} {period})
+vpg2 drive2_pg 0 pulse(0 {vdd} {fall2 - bbm - edge} {edge} {edge} {rise2 - fall2 + bbm} {period})
+vng2 drive2_ng 0 pulse(0 {vdd} {fall2} {edge} {edge} {rise2 - bbm - edge - fall2 - edge} {period})
+rpg1 drive1_pg phi1_pg {rdrv}
+rng1 drive1_ng phi1_ng {rdrv}
+rpg2 drive2_pg phi2_pg {rdrv}
+rng2 drive2_ng phi2_ng {rdrv}
 
 * The control block reads the clock frequency from this source, because .param values do not reach it.
 vfclk clock_frequency 0 {fclk}
@@ -33,6 +40,8 @@ vfclk clock_frequency 0 {fclk}
 + v(xcore.s3)={vpin + 3*step} v(vout)={vpin + 4*step}
 + v(xcore.a1)={vpin} v(xcore.a2)={vpin + step} v(xcore.a3)={vpin + 2*step} v(xcore.a4)={vpin + 3*step}
 + v(xcore.b1)={vpin + step} v(xcore.b2)={vpin + 2*step} v(xcore.b3)={vpin + 3*step} v(xcore.b4)={vpin + 4*step}
++ v(xcore.wa1)={vpin + 2*step} v(xcore.wa2)={vpin + 3*step} v(xcore.wa3)={vpin + 4*step}
++ v(xcore.wb1)={vpin + step} v(xcore.wb2)={vpin + 2*step} v(xcore.wb3)={vpin + 3*step}
 
 .options method=gear reltol=1e-4
 .save v(vin) v(vout) v(xcore.s1) v(xcore.s2) v(xcore.s3) v(clock_frequency) i(vsrc) i(vport) i(vload)
