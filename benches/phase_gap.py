@@ -47,7 +47,7 @@ def run(gap):
 
 
 def main():
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(GAPS_NS)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         rows = sorted(pool.map(run, GAPS_NS))
     lines = [
         "# Phase gap sweep",

@@ -34,14 +34,15 @@ vfclk clock_frequency 0 {fclk}
 * STEADY-STATE START
 * Fit to settled tt runs: each stage adds 0.99 of the pin voltage less 0.4 Iload / (f C),
 * and the core draws about 1.1 pC per period besides the pumped current.
+* Each stage starts 100 mV below that fit, so every corner rises into place and vout is never
+* read high. At ss and 0 C the stages settle with a time constant of milliseconds to about 1.28 V
+* at 80 kHz, and a start from above would still read 40 mV high at the end of the run.
 .param vpin={vdd - 20k*(5*iload + 1.1p*fclk)}
-.param step={0.99*vpin - 0.4*iload/(14p*fclk)}
+.param step={0.99*vpin - 0.4*iload/(14p*fclk) - 100m}
 .ic v(vin)={vpin} v(xcore.s1)={vpin + step} v(xcore.s2)={vpin + 2*step}
 + v(xcore.s3)={vpin + 3*step} v(vout)={vpin + 4*step}
 + v(xcore.a1)={vpin} v(xcore.a2)={vpin + step} v(xcore.a3)={vpin + 2*step} v(xcore.a4)={vpin + 3*step}
 + v(xcore.b1)={vpin + step} v(xcore.b2)={vpin + 2*step} v(xcore.b3)={vpin + 3*step} v(xcore.b4)={vpin + 4*step}
-+ v(xcore.wa1)={vpin + 2*step} v(xcore.wa2)={vpin + 3*step} v(xcore.wa3)={vpin + 4*step}
-+ v(xcore.wb1)={vpin + step} v(xcore.wb2)={vpin + 2*step} v(xcore.wb3)={vpin + 3*step}
 
 .options method=gear reltol=1e-4
 .save v(vin) v(vout) v(xcore.s1) v(xcore.s2) v(xcore.s3) v(clock_frequency) i(vsrc) i(vport) i(vload)

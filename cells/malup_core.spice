@@ -9,12 +9,8 @@ xmn2 p2 phi2_ng vss vss sg13_lv_nmos w=12u l=0.5u ng=4    ; same as xmn1
 * STAGE 1
 xmna1 a1 b1 vin vss sg13_lv_nmos w=3u l=0.5u ng=1     ; VSB is the pin voltage, 32 kohm at VGS 0.33 V
 xmnb1 b1 a1 vin vss sg13_lv_nmos w=3u l=0.5u ng=1     ; matches xmna1
-xmpa1 a1 b1 s1 wa1 sg13_lv_pmos w=30u l=0.3u ng=6      ; 13 kohm at VSG 0.33 V, L=0.3u leaks 4x less than 0.13u and conducts 3.8x more at ss and 0 C
-xmpb1 b1 a1 s1 wb1 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
-xmsa1o wa1 b2 s1 wa1 sg13_lv_pmos w=1u l=0.3u ng=1      ; well to the stage output while b2 is low
-xmsa1f wa1 s1 b2 wa1 sg13_lv_pmos w=1u l=0.3u ng=1      ; well to b2 while it is high
-xmsb1o wb1 a2 s1 wb1 sg13_lv_pmos w=1u l=0.3u ng=1      ; mirrors xmsa1o
-xmsb1f wb1 s1 a2 wb1 sg13_lv_pmos w=1u l=0.3u ng=1      ; mirrors xmsa1f
+xmpa1 a1 b1 s1 s1 sg13_lv_pmos w=30u l=0.3u ng=6      ; 13 kohm at VSG 0.33 V, L=0.3u leaks 4x less than 0.13u and conducts 3.8x more at ss and 0 C
+xmpb1 b1 a1 s1 s1 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
 xca1_1 a1 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit, four make the 14 pF flying capacitor
 xca1_2 a1 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
 xca1_3 a1 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
@@ -27,12 +23,8 @@ xcb1_4 b1 p2 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
 * STAGE 2
 xmna2 a2 b2 s1 vss sg13_lv_nmos w=10u l=0.5u ng=2     ; VSB near 0.72 V, 25 kohm
 xmnb2 b2 a2 s1 vss sg13_lv_nmos w=10u l=0.5u ng=2     ; matches xmna2
-xmpa2 a2 b2 s2 wa2 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
-xmpb2 b2 a2 s2 wb2 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
-xmsa2o wa2 b3 s2 wa2 sg13_lv_pmos w=1u l=0.3u ng=1      ; well to the stage output while b3 is low
-xmsa2f wa2 s2 b3 wa2 sg13_lv_pmos w=1u l=0.3u ng=1      ; well to b3 while it is high
-xmsb2o wb2 a3 s2 wb2 sg13_lv_pmos w=1u l=0.3u ng=1      ; mirrors xmsa2o
-xmsb2f wb2 s2 a3 wb2 sg13_lv_pmos w=1u l=0.3u ng=1      ; mirrors xmsa2f
+xmpa2 a2 b2 s2 s2 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
+xmpb2 b2 a2 s2 s2 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
 xca2_1 a2 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit, four make the 14 pF flying capacitor
 xca2_2 a2 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
 xca2_3 a2 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
@@ -45,12 +37,8 @@ xcb2_4 b2 p2 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
 * STAGE 3
 xmna3 a3 b3 s2 vss sg13_lv_nmos w=20u l=0.5u ng=4     ; VSB near 1.07 V, 35 kohm
 xmnb3 b3 a3 s2 vss sg13_lv_nmos w=20u l=0.5u ng=4     ; matches xmna3
-xmpa3 a3 b3 s3 wa3 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
-xmpb3 b3 a3 s3 wb3 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
-xmsa3o wa3 b4 s3 wa3 sg13_lv_pmos w=1u l=0.3u ng=1      ; well to the stage output while b4 is low
-xmsa3f wa3 s3 b4 wa3 sg13_lv_pmos w=1u l=0.3u ng=1      ; well to b4 while it is high
-xmsb3o wb3 a4 s3 wb3 sg13_lv_pmos w=1u l=0.3u ng=1      ; mirrors xmsa3o
-xmsb3f wb3 s3 a4 wb3 sg13_lv_pmos w=1u l=0.3u ng=1      ; mirrors xmsa3f
+xmpa3 a3 b3 s3 s3 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
+xmpb3 b3 a3 s3 s3 sg13_lv_pmos w=30u l=0.3u ng=6      ; matches xmpa1
 xca3_1 a3 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit, four make the 14 pF flying capacitor
 xca3_2 a3 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
 xca3_3 a3 p1 cap_cmim w=48.3u l=48.3u    ; 3.5 pF unit
@@ -104,12 +92,6 @@ xwb4 b4 vss cparasitic c=30f    ; routing
 xws1 s1 vss cparasitic c=30f    ; routing
 xws2 s2 vss cparasitic c=30f    ; routing
 xws3 s3 vss cparasitic c=30f    ; routing
-xwwa1 wa1 vss cparasitic c=15f    ; n-well to substrate
-xwwb1 wb1 vss cparasitic c=15f    ; n-well to substrate
-xwwa2 wa2 vss cparasitic c=15f    ; n-well to substrate
-xwwb2 wb2 vss cparasitic c=15f    ; n-well to substrate
-xwwa3 wa3 vss cparasitic c=15f    ; n-well to substrate
-xwwb3 wb3 vss cparasitic c=15f    ; n-well to substrate
 xwin vin vss cparasitic c=100f    ; port routing
 xwout vout vss cparasitic c=100f    ; port routing
 
