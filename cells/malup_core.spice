@@ -7,6 +7,8 @@ xmp2 p2 phi2_pg vin vin sg13_lv_pmos w=48u l=0.2u ng=8    ; same as xmp1
 xmn2 p2 phi2_ng vss vss sg13_lv_nmos w=12u l=0.5u ng=4    ; same as xmn1
 
 * STAGE 1
+* Every pump PMOS well sits on its own stage output. Well selectors on the next stage's opposite node
+* slowed start-up by 6 to 15% and gained under 1% of efficiency (see the pump well bias record).
 xmna1 a1 b1 vin vss sg13_lv_nmos w=3u l=0.5u ng=1     ; VSB is the pin voltage, 32 kohm at VGS 0.33 V
 xmnb1 b1 a1 vin vss sg13_lv_nmos w=3u l=0.5u ng=1     ; matches xmna1
 xmpa1 a1 b1 s1 s1 sg13_lv_pmos w=30u l=0.3u ng=6      ; 13 kohm at VSG 0.33 V, L=0.3u leaks 4x less than 0.13u and conducts 3.8x more at ss and 0 C
