@@ -16,7 +16,7 @@ osdi {KIT}/osdi/psp103.osdi
 osdi {KIT}/osdi/r3_cmc.osdi
 """
 
-# The pump bench at tt with the real final inverters, fed from phase sources.
+# The pump bench at tt with the real final inverters, fed from phase sources through the driver's resistance.
 DECK = f"""* phase gap {{gap}} ns
 .lib {KIT}/models/cornerMOSlv.lib mos_tt
 .lib {KIT}/models/cornerRES.lib res_typ
@@ -25,7 +25,7 @@ DECK = f"""* phase gap {{gap}} ns
 .param vdd=0.4
 .include {ROOT}/cells/malup_core.spice
 .include {ROOT}/benches/pump.sp
-.param iload=200n fclk=230k gap={{gap}}n
+.param iload=200n fclk=230k gap={{gap}}n below=0
 """
 
 
@@ -54,7 +54,8 @@ def main():
         "",
         "Made by `make phase-gap` (benches/phase_gap.py) from the pump bench on the schematic core at tt,",
         "27 C, Vin 0.40 V behind 20 kohm, 200 nA, 230 kHz, with a dead time between the phases (both plates",
-        "low) of the given length. Backflow is the reverse charge per clock period out of the pump into vout.",
+        "low) of the given length. The gates are driven through 25 kohm, the output resistance of malup_drv.",
+        "Backflow is the reverse charge per clock period out of the pump into vout.",
         "",
         "| Gap (ns) | Vout (V) | Input power (nW) | Efficiency (%) | Backflow (pC per period) | Drift (mV) |",
         "|---|---|---|---|---|---|",

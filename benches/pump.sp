@@ -34,11 +34,12 @@ vfclk clock_frequency 0 {fclk}
 * STEADY-STATE START
 * Fit to settled tt runs: each stage adds 0.99 of the pin voltage less 0.4 Iload / (f C),
 * and the core draws about 1.1 pC per period besides the pumped current.
-* Each stage starts 100 mV below that fit, so every corner rises into place and vout is never
-* read high. At ss and 0 C the stages settle with a time constant of milliseconds to about 1.28 V
-* at 80 kHz, and a start from above would still read 40 mV high at the end of the run.
+* Each stage starts a further 100 mV lower (below), so vout rises into place at every corner and is
+* never read high. At ss and 0 C the stages take milliseconds to settle, and from the fit itself vout
+* still reads 0.12 V high at 80 kHz after 1.2 ms. Records that want settled tt and ff efficiency set below=0.
+.param below=100m
 .param vpin={vdd - 20k*(5*iload + 1.1p*fclk)}
-.param step={0.99*vpin - 0.4*iload/(14p*fclk) - 100m}
+.param step={0.99*vpin - 0.4*iload/(14p*fclk) - below}
 .ic v(vin)={vpin} v(xcore.s1)={vpin + step} v(xcore.s2)={vpin + 2*step}
 + v(xcore.s3)={vpin + 3*step} v(vout)={vpin + 4*step}
 + v(xcore.a1)={vpin} v(xcore.a2)={vpin + step} v(xcore.a3)={vpin + 2*step} v(xcore.a4)={vpin + 3*step}
