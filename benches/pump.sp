@@ -14,12 +14,19 @@ bload vsink 0 i={iload}*min(1, max(v(vsink), 0)/50m)
 
 * PHASE DRIVES
 * Plate 1 starts low and plate 2 high, as the initial conditions below assume.
+* Each gate is fed through the output resistance of a malup_drv output stage (4u and 5u at
+* L 0.13 um, 23 to 31 kohm at tt and 0.40 V), so the final inverters see real edges.
+.param rdrv=25k
 .param rise1={start + gap/2} fall1={start + period/2 - gap/2}
 .param fall2={start - gap/2} rise2={start + period/2 + gap/2}
-vpg1 phi1_pg 0 pulse({vdd} 0 {rise1} {edge} {edge} {fall1 - bbm - edge - rise1 - edge} {period})
-vng1 phi1_ng 0 pulse({vdd} 0 {rise1 - bbm - edge} {edge} {edge} {fall1 - rise1 + bbm} {period})
-vpg2 phi2_pg 0 pulse(0 {vdd} {fall2 - bbm - edge} {edge} {edge} {rise2 - fall2 + bbm} {period})
-vng2 phi2_ng 0 pulse(0 {vdd} {fall2} {edge} {edge} {rise2 - bbm - edge - fall2 - edge} {period})
+vpg1 drive1_pg 0 pulse({vdd} 0 {rise1} {edge} {edge} {fall1 - bbm - edge - rise1 - edge} {period})
+vng1 drive1_ng 0 pulse({vdd} 0 {rise1 - bbm - edge} {edge} {edge} {fall1 - rise1 + bbm} {period})
+vpg2 drive2_pg 0 pulse(0 {vdd} {fall2 - bbm - edge} {edge} {edge} {rise2 - fall2 + bbm} {period})
+vng2 drive2_ng 0 pulse(0 {vdd} {fall2} {edge} {edge} {rise2 - bbm - edge - fall2 - edge} {period})
+rpg1 drive1_pg phi1_pg {rdrv}
+rng1 drive1_ng phi1_ng {rdrv}
+rpg2 drive2_pg phi2_pg {rdrv}
+rng2 drive2_ng phi2_ng {rdrv}
 
 * The control block reads the clock frequency from this source, because .param values do not reach it.
 vfclk clock_frequency 0 {fclk}
@@ -27,8 +34,12 @@ vfclk clock_frequency 0 {fclk}
 * STEADY-STATE START
 * Fit to settled tt runs: each stage adds 0.99 of the pin voltage less 0.4 Iload / (f C),
 * and the core draws about 1.1 pC per period besides the pumped current.
+* Each stage starts a further 100 mV lower (below), so vout rises into place at every corner and is
+* never read high. At ss and 0 C the stages take milliseconds to settle, and from the fit itself vout
+* still reads 0.12 V high at 80 kHz after 1.2 ms. Records that want settled tt and ff efficiency set below=0.
+.param below=100m
 .param vpin={vdd - 20k*(5*iload + 1.1p*fclk)}
-.param step={0.99*vpin - 0.4*iload/(14p*fclk)}
+.param step={0.99*vpin - 0.4*iload/(14p*fclk) - below}
 .ic v(vin)={vpin} v(xcore.s1)={vpin + step} v(xcore.s2)={vpin + 2*step}
 + v(xcore.s3)={vpin + 3*step} v(vout)={vpin + 4*step}
 + v(xcore.a1)={vpin} v(xcore.a2)={vpin + step} v(xcore.a3)={vpin + 2*step} v(xcore.a4)={vpin + 3*step}
