@@ -9,7 +9,7 @@ BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo sim test unit signoff phase-gap bench-times crossings
+.PHONY: all demo sim test unit signoff phase-gap bench-times well-bias crossings
 
 all: test
 
@@ -51,6 +51,9 @@ phase-gap: $(VENV)/bin/python
 
 bench-times: $(VENV)/bin/python
 	python benches/bench_times.py
+
+well-bias: $(VENV)/bin/python
+	python benches/well_bias.py
 
 # OUTSIDE CI
 crossings: $(VENV)/bin/python
