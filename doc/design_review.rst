@@ -85,8 +85,12 @@ not yet built says so.
        0.13 V of body effect.
      - minor
      - Each stage sized at its own drive and source-bulk bias at ss_cold.
-     - Stage-4 NMOS on-resistance at ss_cold, VGS 0.27 V, VSB 1.0 V; not
-       run yet.
+     - Stage-4 NMOS on-resistance at ss_cold, VGS 0.27 V, VSB 1.0 V. A
+       one-off deck of the device alone (not kept) gives 1.01 Mohm at VSB
+       1.0 V, 3.98 Mohm at 1.42 V and 20.2 kohm at 0 V, so the body effect
+       costs about 50 times in resistance, not 0.1 V of threshold. The
+       stage still settles because its gate drive is highest at the start
+       of each transfer, and core_vout holds at ss_cold (1.225 V, schematic).
    * - R10
      - No static node above the last stage's high plate, well ties raise
        abs(Vth) by 30 mV, and the p+/n-well junctions forward bias at
@@ -94,8 +98,11 @@ not yet built says so.
      - minor
      - The last well on vout, each PMOS sized with its well bias, start-up
        substrate current counted.
-     - Startup at ff_hot, 0.60 V, printing the pump's vss current, outside
-       CI; not run yet.
+     - Start-up of the core at ff_hot, 0.60 V, in ``make well-bias``
+       (doc/well_bias.md, schematic core): 5.2 uA of mean vss current over
+       the 100 us start, mostly plate discharge, a peak p+/n-well forward
+       bias of 0.43 V at the stage-4 drain, and 2.3e-5 pC of substrate
+       charge through the kit's vertical PNP.
    * - R11
      - With the harvester lost the pump runs backwards from a charged store.
      - minor
