@@ -9,7 +9,7 @@ BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo sim test unit signoff phase-gap bench-times crossings
+.PHONY: all demo sim test unit signoff phase-gap bench-times crossings layout
 
 all: test
 
@@ -51,6 +51,10 @@ phase-gap: $(VENV)/bin/python
 
 bench-times: $(VENV)/bin/python
 	python benches/bench_times.py
+
+# DRAWN CORE
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
 
 # OUTSIDE CI
 crossings: $(VENV)/bin/python
