@@ -2,7 +2,7 @@ import os
 
 import klayout.db as db
 
-# DEVICE SIZES (cells/malup_core.spice), W and L in um
+# DEVICE SIZES FROM THE SCHEMATIC, W and L in um
 FINAL_PMOS = dict(w=48.0, l=0.2, ng=8)
 FINAL_NMOS = dict(w=12.0, l=0.5, ng=4)
 FINAL_PMOS_ROOM = 2 * FINAL_PMOS["w"]  # the inverter is placed for a PMOS this wide
@@ -14,7 +14,7 @@ RESERVOIR_COUNT = 5
 MIM_SIDE = 48.3
 UNITS_PER_CAP = 4
 
-# FLOORPLAN, um
+# FLOORPLAN IN um
 MIM_PITCH = 50.0
 STAGE_PITCH = 2 * MIM_PITCH
 GATE_EDGE = 7.6     # active edge on the gate side of every channel device
@@ -24,10 +24,9 @@ TAP_HALF = 0.5
 LEFT_EDGE = -69.0
 RIGHT_EDGE = 4 * STAGE_PITCH + 1.0
 
-LAYERS = dict(activ=(1, 0), poly=(5, 0), cont=(6, 0), nsd=(7, 0), m1=(8, 0), m2=(10, 0),
-              psd=(14, 0), via1=(19, 0), via2=(29, 0), m3=(30, 0), nwell=(31, 0),
-              via3=(49, 0), m4=(50, 0), via4=(66, 0), m5=(67, 0), topvia1=(125, 0),
-              tm1=(126, 0))
+LAYERS = dict(poly=(5, 0), cont=(6, 0), m1=(8, 0), m2=(10, 0), via1=(19, 0), via2=(29, 0),
+              m3=(30, 0), nwell=(31, 0), via3=(49, 0), m4=(50, 0), via4=(66, 0), m5=(67, 0),
+              topvia1=(125, 0), tm1=(126, 0))
 METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
 VIAS = ["via1", "via2", "via3", "via4", "topvia1"]
 
@@ -162,8 +161,8 @@ def well(x0, x1):
 
 # PUMP STAGES
 # Each stage has its a side above the centre line and its b side mirrored below. The flying node
-# drops from its TopMetal1 strap at the stage centre and runs on Metal3 to the own drains and across
-# the centre line to the gates of the other side.
+# drops from its TopMetal1 strap at the stage centre and runs on Metal3 to the drains of its side
+# and across the centre line to the gates of the other side.
 stage_x = [STAGE_PITCH * k + MIM_PITCH for k in range(4)]
 chain = []  # Metal3 verticals of the stage inputs and outputs, left to right
 
