@@ -9,7 +9,7 @@ BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo sim test unit signoff phase-gap bench-times well-bias crossings
+.PHONY: all demo sim test unit signoff layout phase-gap bench-times well-bias crossings
 
 all: test
 
@@ -54,6 +54,10 @@ bench-times: $(VENV)/bin/python
 
 well-bias: $(VENV)/bin/python
 	python benches/well_bias.py
+
+# DRAWN CORE
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
 
 # OUTSIDE CI
 crossings: $(VENV)/bin/python
