@@ -32,7 +32,7 @@ unit: $(VENV)/bin/python
 	python -m pytest -q tests
 
 # only PASS and OPEN go on; OPEN means every failure is on signoff/pending
-signoff: $(VENV)/bin/python
+signoff: $(VENV)/bin/python layout
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \

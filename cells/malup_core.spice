@@ -71,30 +71,4 @@ xmr3 vss vin vss vss sg13_lv_nmos w=130u l=10u ng=13    ; 14 pF unit
 xmr4 vss vin vss vss sg13_lv_nmos w=130u l=10u ng=13    ; 14 pF unit
 xmr5 vss vin vss vss sg13_lv_nmos w=130u l=10u ng=13    ; 14 pF unit
 
-* WIRE LOADS
-* These stand in for the MIM plate and routing parasitics until the core is extracted.
-xbpa1 p1 vss cparasitic c=70f    ; bottom plate of one flying capacitor to substrate, 0.5% of C
-xbpa2 p1 vss cparasitic c=70f    ; bottom plate
-xbpa3 p1 vss cparasitic c=70f    ; bottom plate
-xbpa4 p1 vss cparasitic c=70f    ; bottom plate
-xbpb1 p2 vss cparasitic c=70f    ; bottom plate
-xbpb2 p2 vss cparasitic c=70f    ; bottom plate
-xbpb3 p2 vss cparasitic c=70f    ; bottom plate
-xbpb4 p2 vss cparasitic c=70f    ; bottom plate
-xwp1 p1 vss cparasitic c=150f    ; plate bus
-xwp2 p2 vss cparasitic c=150f    ; plate bus
-xwa1 a1 vss cparasitic c=30f    ; routing
-xwb1 b1 vss cparasitic c=30f    ; routing
-xwa2 a2 vss cparasitic c=30f    ; routing
-xwb2 b2 vss cparasitic c=30f    ; routing
-xwa3 a3 vss cparasitic c=30f    ; routing
-xwb3 b3 vss cparasitic c=30f    ; routing
-xwa4 a4 vss cparasitic c=30f    ; routing
-xwb4 b4 vss cparasitic c=30f    ; routing
-xws1 s1 vss cparasitic c=30f    ; routing
-xws2 s2 vss cparasitic c=30f    ; routing
-xws3 s3 vss cparasitic c=30f    ; routing
-xwin vin vss cparasitic c=100f    ; port routing
-xwout vout vss cparasitic c=100f    ; port routing
-
 .ends malup_core
