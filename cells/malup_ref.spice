@@ -5,10 +5,10 @@ xrfilter vin vlo vss rhigh w=0.5u l=34u                          ; 100 kohm
 xcfilter vss vlo vss vss sg13_lv_nmos w=100u l=20u ng=5          ; 2000 um2 in inversion, about 20 pF, 3 nA gate leakage at 0.40 V
 
 * BETA MULTIPLIER
-xpmirror ngate pgate vlo vlo sg13_lv_pmos w=16u l=0.5u ng=8      ; 8 nA at 0.16 V runs the loop from 0.26 V, wider leaves the diode unsaturated at ff hot
-xpdiode pgate pgate vlo vlo sg13_lv_pmos w=16u l=0.5u ng=8       ; matches xpmirror
-xnunit ngate ngate vss vss sg13_lv_nmos w=0.5u l=4u              ; narrow and long, lifts ngate well above the leakage
-xnwide pgate ngate nsource vss sg13_lv_nmos w=4u l=4u ng=8       ; eight units of xnunit, ln(8) sets Iref
+xpmirror ngate pgate vlo vlo sg13_lv_pmos w=32u l=1.25u ng=8     ; 40 um2 for matching, W/L near the first cut's so the loop still runs from 0.26 V
+xpdiode pgate pgate vlo vlo sg13_lv_pmos w=32u l=1.25u ng=8      ; matches xpmirror
+xnunit ngate ngate vss vss sg13_lv_nmos w=1.8u l=14u             ; 25 um2 for matching, W/L 0.13 lifts ngate well above the leakage
+xnwide pgate ngate nsource vss sg13_lv_nmos w=14.4u l=14u ng=8   ; eight units of xnunit, ln(8) sets Iref
 
 * DEGENERATION
 xrdegen1 nsource rchain1 vss rhigh w=0.5u l=50u                  ; 148 kohm unit
@@ -60,12 +60,12 @@ xrdegen46 rchain45 rchain46 vss rhigh w=0.5u l=50u               ; 148 kohm unit
 xrdegen47 rchain46 vss vss rhigh w=0.5u l=50u                    ; 148 kohm unit
 
 * START-UP
-xpsense sense pgate vlo vlo sg13_lv_pmos w=2u l=0.5u             ; 1/8 copy, pulls sense to vlo once Iref flows
+xpsense sense pgate vlo vlo sg13_lv_pmos w=4u l=1.25u            ; 1/8 copy, pulls sense to vlo once Iref flows
 xnleak sense vss vss vss sg13_lv_nmos w=0.15u l=8u               ; leakage pull-down, holds sense low while the loop is off
 xpstart ngate sense vlo vlo sg13_lv_pmos w=0.5u l=1u             ; injects about 0.1 uA while sense is low
 
 * OUTPUT
-xpout ibias pgate vlo vlo sg13_lv_pmos w=20u l=0.5u ng=10        ; ten fingers against eight, 1.25 Iref
+xpout ibias pgate vlo vlo sg13_lv_pmos w=40u l=1.25u ng=10       ; ten fingers against eight, 1.25 Iref
 
 * WIRE LOADS
 xwngate ngate vss cparasitic c=2f
