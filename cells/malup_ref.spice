@@ -60,9 +60,16 @@ xrdegen46 rchain45 rchain46 vss rhigh w=0.5u l=50u               ; 148 kohm unit
 xrdegen47 rchain46 vss vss rhigh w=0.5u l=50u                    ; 148 kohm unit
 
 * START-UP
-xpsense sense pgate vlo vlo sg13_lv_pmos w=4u l=1.25u            ; 1/8 copy, pulls sense to vlo once Iref flows
-xnleak sense vss vss vss sg13_lv_nmos w=0.15u l=8u               ; leakage pull-down, holds sense low while the loop is off
-xpstart ngate sense vlo vlo sg13_lv_pmos w=0.5u l=1u             ; injects about 0.1 uA while sense is low
+* Two copies of the unit NMOS compare the resistor drop. With no current in the resistor the
+* copy on nsource, three times wider, outweighs the mirrored copy on vss and holds sense low, so
+* xpstart feeds ngate. With any injection the loop holds nsource at ln(8) nUt or more, the copy
+* on nsource then carries 3/8 of the other and sense rises to vlo. The test is a current ratio of
+* matched devices, so it holds for any ramp and at every corner without a capacitive kick.
+xnlow sensebias ngate vss vss sg13_lv_nmos w=0.5u l=28u           ; 0.14 of xnunit
+xnhigh sense ngate nsource vss sg13_lv_nmos w=1.5u l=28u ng=3     ; three fingers of xnlow
+xpsensediode sensebias sensebias vlo vlo sg13_lv_pmos w=0.5u l=2u
+xpsensecopy sense sensebias vlo vlo sg13_lv_pmos w=0.5u l=2u
+xpstart ngate sense vlo vlo sg13_lv_pmos w=1u l=0.5u              ; sense starts at vss, so it injects from the first ramp
 
 * OUTPUT
 xpout ibias pgate vlo vlo sg13_lv_pmos w=40u l=1.25u ng=10       ; ten fingers against eight, 1.25 Iref
@@ -72,5 +79,6 @@ xwngate ngate vss cparasitic c=2f
 xwpgate pgate vss cparasitic c=2f
 xwnsource nsource vss cparasitic c=2f
 xwsense sense vss cparasitic c=2f
+xwsensebias sensebias vss cparasitic c=2f
 
 .ends malup_ref
