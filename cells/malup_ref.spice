@@ -5,7 +5,7 @@ xrfilter vin vlo vss rhigh w=0.5u l=34u                          ; 100 kohm
 xcfilter vss vlo vss vss sg13_lv_nmos w=100u l=20u ng=5          ; 2000 um2 in inversion, about 20 pF, 3 nA gate leakage at 0.40 V
 
 * BETA MULTIPLIER
-xpmirror ngate pgate vlo vlo sg13_lv_pmos w=32u l=1.25u ng=8     ; 40 um2 for matching, W/L near the first cut's so the loop still runs from 0.26 V
+xpmirror ngate pgate vlo vlo sg13_lv_pmos w=32u l=1.25u ng=8     ; 40 um2 for matching, W/L 26 keeps the loop running from 0.23 V
 xpdiode pgate pgate vlo vlo sg13_lv_pmos w=32u l=1.25u ng=8      ; matches xpmirror
 xnunit ngate ngate vss vss sg13_lv_nmos w=1.8u l=14u             ; 25 um2 for matching, W/L 0.13 lifts ngate well above the leakage
 xnwide pgate ngate nsource vss sg13_lv_nmos w=14.4u l=14u ng=8   ; eight units of xnunit, ln(8) sets Iref
@@ -60,11 +60,10 @@ xrdegen46 rchain45 rchain46 vss rhigh w=0.5u l=50u               ; 148 kohm unit
 xrdegen47 rchain46 vss vss rhigh w=0.5u l=50u                    ; 148 kohm unit
 
 * START-UP
-* Two copies of the unit NMOS compare the resistor drop. With no current in the resistor the
-* copy on nsource, three times wider, outweighs the mirrored copy on vss and holds sense low, so
-* xpstart feeds ngate. With any injection the loop holds nsource at ln(8) nUt or more, the copy
-* on nsource then carries 3/8 of the other and sense rises to vlo. The test is a current ratio of
-* matched devices, so it holds for any ramp and at every corner without a capacitive kick.
+* With no current in the resistor, xnhigh (three fingers of xnlow, source on nsource) outweighs
+* the mirrored xnlow and holds sense low, so xpstart feeds ngate. A running loop holds nsource near
+* ln(8) nUt, where xnhigh carries 3/8 of xnlow and sense rises to vlo. The test is a ratio of
+* matched devices, so it depends neither on the ramp nor on leakage.
 xnlow sensebias ngate vss vss sg13_lv_nmos w=0.5u l=28u           ; 0.14 of xnunit
 xnhigh sense ngate nsource vss sg13_lv_nmos w=1.5u l=28u ng=3     ; three fingers of xnlow
 xpsensediode sensebias sensebias vlo vlo sg13_lv_pmos w=0.5u l=2u
