@@ -6,34 +6,34 @@ xncopy pbias ibias vss vss sg13_lv_nmos w=5u l=10u ng=2          ; 1:1 copy feed
 xpdiode pbias pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6      ; 40 um2 for matching, W/L 8 gives 0.22 V at 10 nA
 
 * STARVED RING
-xpstarve1 ptop1 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6   ; matches xpdiode
+xpstarve1 ptop1 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6    ; matches xpdiode
 xpinv1 ring1 ring5 ptop1 vlo sg13_lv_pmos w=2u l=0.3u            ; well above the starve current down to 0.26 V
 xninv1 ring1 ring5 nbot1 vss sg13_lv_nmos w=0.3u l=0.5u          ; long L is strong, small gate
-xnstarve1 nbot1 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2    ; matches xndiode
+xnstarve1 nbot1 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2       ; matches xndiode
 xctime1 vss ring1 vss vss sg13_lv_nmos w=1.63u l=1.65u           ; gate capacitance sets 210 kHz
 
-xpstarve2 ptop2 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6   ; matches xpdiode
+xpstarve2 ptop2 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6    ; matches xpdiode
 xpinv2 ring2 ring1 ptop2 vlo sg13_lv_pmos w=2u l=0.3u            ; well above the starve current down to 0.26 V
 xninv2 ring2 ring1 nbot2 vss sg13_lv_nmos w=0.3u l=0.5u          ; long L is strong, small gate
-xnstarve2 nbot2 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2    ; matches xndiode
+xnstarve2 nbot2 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2       ; matches xndiode
 xctime2 vss ring2 vss vss sg13_lv_nmos w=1.63u l=1.65u           ; gate capacitance sets 210 kHz
 
-xpstarve3 ptop3 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6   ; matches xpdiode
+xpstarve3 ptop3 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6    ; matches xpdiode
 xpinv3 ring3 ring2 ptop3 vlo sg13_lv_pmos w=2u l=0.3u            ; well above the starve current down to 0.26 V
 xninv3 ring3 ring2 nbot3 vss sg13_lv_nmos w=0.3u l=0.5u          ; long L is strong, small gate
-xnstarve3 nbot3 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2    ; matches xndiode
+xnstarve3 nbot3 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2       ; matches xndiode
 xctime3 vss ring3 vss vss sg13_lv_nmos w=1.63u l=1.65u           ; gate capacitance sets 210 kHz
 
-xpstarve4 ptop4 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6   ; matches xpdiode
+xpstarve4 ptop4 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6    ; matches xpdiode
 xpinv4 ring4 ring3 ptop4 vlo sg13_lv_pmos w=2u l=0.3u            ; well above the starve current down to 0.26 V
 xninv4 ring4 ring3 nbot4 vss sg13_lv_nmos w=0.3u l=0.5u          ; long L is strong, small gate
-xnstarve4 nbot4 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2    ; matches xndiode
+xnstarve4 nbot4 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2       ; matches xndiode
 xctime4 vss ring4 vss vss sg13_lv_nmos w=1.63u l=1.65u           ; gate capacitance sets 210 kHz
 
-xpstarve5 ptop5 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6   ; matches xpdiode
+xpstarve5 ptop5 pbias vlo vlo sg13_lv_pmos w=18u l=2.25u ng=6    ; matches xpdiode
 xpinv5 ring5 ring4 ptop5 vlo sg13_lv_pmos w=2u l=0.3u            ; well above the starve current down to 0.26 V
 xninv5 ring5 ring4 nbot5 vss sg13_lv_nmos w=0.3u l=0.5u          ; long L is strong, small gate
-xnstarve5 nbot5 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2    ; matches xndiode
+xnstarve5 nbot5 ibias vss vss sg13_lv_nmos w=5u l=10u ng=2       ; matches xndiode
 xctime5 vss ring5 vss vss sg13_lv_nmos w=1.63u l=1.65u           ; gate capacitance sets 210 kHz
 
 * RESTORER
