@@ -14,4 +14,4 @@
 + v(xdut.xcore.p1)=0 v(xdut.xcore.p2)={vpin}
 + v(xdut.vlo)={vpin - 0.005} v(xdut.xref.pgate)={vpin - 0.165} v(xdut.xref.ngate)=0.157
 + v(xdut.xref.nsource)=0.06 v(xdut.ibias)=0.158 v(xdut.xosc.pbias)={vpin - 0.22}
-+ v(xdut.xdrv.hold)=0 v(xdut.xdrv.detect)={vpin - 0.01} v(xdut.xdrv.charge)={vpin}
++ v(xdut.xdrv.run)={vpin} v(xdut.xdrv.idle)=0 v(xdut.xdrv.bkt)=0 v(xdut.xdrv.rst)=0

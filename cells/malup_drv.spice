@@ -1,115 +1,128 @@
 .subckt malup_drv vin clk phi1_pg phi1_ng phi2_pg phi2_ng vss
 
-* PHASE SPLITTER
-* The pass gate stands in for the inverter of the other path, so both phases see two stage delays from clk.
-xpassn clk vin clk_pass vss sg13_lv_nmos w=0.2u l=0.13u                 ; narrower than the clk inverter, matches its delay to about 2 ns
-xpassp clk vss clk_pass vin sg13_lv_pmos w=0.2u l=0.13u                 ; pairs with xpassn for a full-swing pass
-xclkp clk_inv clk vin vin sg13_lv_pmos w=0.3u l=0.13u                   ; minimum L keeps P and N balanced from 0.26 to 0.6 V
-xclkn clk_inv clk vss vss sg13_lv_nmos w=0.3u l=0.13u                   ; small, keeps the clk load near 5 fF
-xsplit1p phase1_inv clk_pass vin vin sg13_lv_pmos w=0.6u l=0.13u        ; drives two gate inputs and the keeper
-xsplit1n phase1_inv clk_pass vss vss sg13_lv_nmos w=0.6u l=0.13u        ; same as the P, L=0.13 N and P carry equal current
-xsplit2p phase2_inv clk_inv vin vin sg13_lv_pmos w=0.6u l=0.13u         ; twin of xsplit1p
-xsplit2n phase2_inv clk_inv vss vss sg13_lv_nmos w=0.6u l=0.13u         ; twin of xsplit1n
+* At ss and 0 C, 0.3 V, an L = 0.13 NMOS carries 1.3 nA/um against 100 nA/um at L = 0.5, and a
+* PMOS at L = 0.2 about 3 nA/um, so the logic NMOS are L = 0.3, the PMOS L = 0.2, and no PMOS sits
+* in series: every conditional edge goes down an NMOS stack.
+* Each transition runs in one self-timed order. The old high plate's PMOS gate rises (break), then
+* its NMOS gate rises (make, that plate falls), and that same gate net opens the NMOS stack that
+* pulls the new high plate's PMOS gate down (make, that plate rises). Both make edges start from
+* the one NMOS gate net through like NMOS, so the order holds at every corner: the plates never
+* overlap, and the dead time left is the final PMOS's own rise (0.5% of the period at tt, 0.40 V,
+* 4% at ss, 0 C, 0.35 V). The other plate's NMOS break goes straight from the clock in parallel.
+* Sign-off corners, 0.35 to 0.60 V: both plates above half the pin 0.000%, neither below 10% at
+* most 0.04%.
 
-* Cross-coupled keeper pulls the two paths into antiphase
-xkeep1p phase1_inv phase2_inv vin vin sg13_lv_pmos w=0.15u l=0.13u      ; minimum, a quarter of the splitter drive
-xkeep1n phase1_inv phase2_inv vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
-xkeep2p phase2_inv phase1_inv vin vin sg13_lv_pmos w=0.15u l=0.13u      ; minimum
-xkeep2n phase2_inv phase1_inv vss vss sg13_lv_nmos w=0.15u l=0.13u      ; minimum
+* CLOCK
+xclkbp clkb clk vin vin sg13_lv_pmos w=2u l=0.2u                   ; clkb rises into the phase-2 NAND and the bucket switch
+xclkbn clkb clk vss vss sg13_lv_nmos w=0.3u l=0.3u                 ; small, clk load about 12 fF in all
 
-* START-UP HOLD GATES
-xhold1pa phase1_mid hold vin vin sg13_lv_pmos w=0.6u l=0.13u            ; series pair, twice the width of the N
-xhold1pb phase1 phase1_inv phase1_mid vin sg13_lv_pmos w=0.6u l=0.13u   ; series pair, twice the width of the N
-xhold1na phase1 phase1_inv vss vss sg13_lv_nmos w=0.3u l=0.13u          ; small
-xhold1nb phase1 hold vss vss sg13_lv_nmos w=0.3u l=0.13u                ; small, holds phase1 low
-xhold2pa phase2_mid hold vin vin sg13_lv_pmos w=0.6u l=0.13u            ; twin of xhold1pa
-xhold2pb phase2 phase2_inv phase2_mid vin sg13_lv_pmos w=0.6u l=0.13u   ; twin of xhold1pb
-xhold2na phase2 phase2_inv vss vss sg13_lv_nmos w=0.3u l=0.13u          ; twin of xhold1na
-xhold2nb phase2 hold vss vss sg13_lv_nmos w=0.3u l=0.13u                ; twin of xhold1nb
+* PHASE COMMANDS, both low while run is low
+* s1 is low while phase 1 is commanded high, s2 while phase 2 is.
+xs1pa s1 clk vin vin sg13_lv_pmos w=3u l=0.2u                      ; s1 rises at the clk fall, 290 ns at ss, 0 C, 0.35 V
+xs1pb s1 run vin vin sg13_lv_pmos w=0.5u l=0.2u                    ; holds s1 high while held
+xs1na s1 clk s1_mid vss sg13_lv_nmos w=1u l=0.3u                   ; stack of two, NMOS only
+xs1nb s1_mid run vss vss sg13_lv_nmos w=1u l=0.3u                  ; stack of two
+xs2pa s2 clkb vin vin sg13_lv_pmos w=3u l=0.2u                     ; twin of xs1pa
+xs2pb s2 run vin vin sg13_lv_pmos w=0.5u l=0.2u                    ; twin of xs1pb
+xs2na s2 clkb s2_mid vss sg13_lv_nmos w=1u l=0.3u                  ; twin of xs1na
+xs2nb s2_mid run vss vss sg13_lv_nmos w=1u l=0.3u                  ; twin of xs1nb
+xc1p c1 s1 vin vin sg13_lv_pmos w=6u l=0.2u                        ; c1 drives the pg1 pull-up and stack, about 100 fF, 390 ns at ss, 0 C, 0.35 V
+xc1n c1 s1 vss vss sg13_lv_nmos w=1.5u l=0.3u                      ; c1 falls first, the break of P1
+xc2p c2 s2 vin vin sg13_lv_pmos w=6u l=0.2u                        ; twin of xc1p
+xc2n c2 s2 vss vss sg13_lv_nmos w=1.5u l=0.3u                      ; twin of xc1n
 
-* PHASE 1 GATE DRIVES
-* The NMOS gate rises only after the PMOS gate is up, and the PMOS gate falls only after the NMOS gate is down.
-xnor1pa phi1_nor_mid phi1_pg_inv vin vin sg13_lv_pmos w=1u l=0.13u     ; series pair sets the late ng rise
-xnor1pb phi1_ng_pre phase1 phi1_nor_mid vin sg13_lv_pmos w=1u l=0.13u  ; series pair sets the late ng rise
-xnor1na phi1_ng_pre phase1 vss vss sg13_lv_nmos w=0.3u l=0.13u          ; early ng fall, light load
-xnor1nb phi1_ng_pre phi1_pg_inv vss vss sg13_lv_nmos w=0.3u l=0.13u     ; small
-xngi1p phi1_ng_inv phi1_ng_pre vin vin sg13_lv_pmos w=1u l=0.13u        ; taper 1:4 into the output stage
-xngi1n phi1_ng_inv phi1_ng_pre vss vss sg13_lv_nmos w=1.5u l=0.13u      ; wider N speeds the late ng rise to cross the plates
-xngo1p phi1_ng phi1_ng_inv vin vin sg13_lv_pmos w=5u l=0.13u ng=2       ; ng rises in about 20 ns at 0.38 V
-xngo1n phi1_ng phi1_ng_inv vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; ng falls in about 20 ns at 0.38 V
-xnand1pa phi1_pg_pre phase1 vin vin sg13_lv_pmos w=0.3u l=0.13u         ; early pg rise, light load
-xnand1pb phi1_pg_pre phi1_ng_inv vin vin sg13_lv_pmos w=0.3u l=0.13u    ; small
-xnand1na phi1_pg_pre phase1 phi1_nand_mid vss sg13_lv_nmos w=1.2u l=0.13u ; series pair sets the late pg fall
-xnand1nb phi1_nand_mid phi1_ng_inv vss vss sg13_lv_nmos w=1.2u l=0.13u  ; series pair sets the late pg fall
-xpgi1p phi1_pg_inv phi1_pg_pre vin vin sg13_lv_pmos w=2u l=0.13u        ; wider P speeds the late pg fall to cross the plates
-xpgi1n phi1_pg_inv phi1_pg_pre vss vss sg13_lv_nmos w=1u l=0.13u        ; taper 1:3 into the output stage
-xpgo1p phi1_pg phi1_pg_inv vin vin sg13_lv_pmos w=4u l=0.13u ng=2       ; pg rises in about 30 ns at 0.38 V
-xpgo1n phi1_pg phi1_pg_inv vss vss sg13_lv_nmos w=5u l=0.13u ng=2       ; wider than the P because the PMOS gate load grows as it turns on
+* PHASE 1 PMOS GATE: rises with c1 low (break), falls once c1 is high and phi2_ng is high (make)
+xpg1pa phi1_pg c1 vin vin sg13_lv_pmos w=24u l=0.2u ng=4           ; the break, 250 ns at ss, 0 C, 0.35 V, 10 ns at tt, 0.40 V
+xpg1pb phi1_pg phi2_ng vin vin sg13_lv_pmos w=0.5u l=0.2u          ; keeps phi1_pg high until phi2_ng rises
+xpg1na phi1_pg phi2_ng pg1_mid vss sg13_lv_nmos w=14u l=0.3u ng=2  ; the make, opened by the net that turns on the other plate's NMOS, 47 ns at ss, 0 C, 0.35 V
+xpg1nb pg1_mid c1 pgfoot vss sg13_lv_nmos w=24u l=0.3u ng=2        ; own break-before-make: on only once c1 is high
+xpgfoot pgfoot run vss vss sg13_lv_nmos w=40u l=0.3u ng=4          ; foot of both stacks, off while held, so two off devices in series keep phi1_pg from lagging vin at power-up
 
-* PHASE 2 GATE DRIVES
-* Exact copy of phase 1, so the two plates cross at mid-swing.
-xnor2pa phi2_nor_mid phi2_pg_inv vin vin sg13_lv_pmos w=1u l=0.13u     ; as phase 1
-xnor2pb phi2_ng_pre phase2 phi2_nor_mid vin sg13_lv_pmos w=1u l=0.13u  ; as phase 1
-xnor2na phi2_ng_pre phase2 vss vss sg13_lv_nmos w=0.3u l=0.13u          ; as phase 1
-xnor2nb phi2_ng_pre phi2_pg_inv vss vss sg13_lv_nmos w=0.3u l=0.13u     ; as phase 1
-xngi2p phi2_ng_inv phi2_ng_pre vin vin sg13_lv_pmos w=1u l=0.13u        ; as phase 1
-xngi2n phi2_ng_inv phi2_ng_pre vss vss sg13_lv_nmos w=1.5u l=0.13u      ; as phase 1
-xngo2p phi2_ng phi2_ng_inv vin vin sg13_lv_pmos w=5u l=0.13u ng=2       ; as phase 1
-xngo2n phi2_ng phi2_ng_inv vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; as phase 1
-xnand2pa phi2_pg_pre phase2 vin vin sg13_lv_pmos w=0.3u l=0.13u         ; as phase 1
-xnand2pb phi2_pg_pre phi2_ng_inv vin vin sg13_lv_pmos w=0.3u l=0.13u    ; as phase 1
-xnand2na phi2_pg_pre phase2 phi2_nand_mid vss sg13_lv_nmos w=1.2u l=0.13u ; as phase 1
-xnand2nb phi2_nand_mid phi2_ng_inv vss vss sg13_lv_nmos w=1.2u l=0.13u  ; as phase 1
-xpgi2p phi2_pg_inv phi2_pg_pre vin vin sg13_lv_pmos w=2u l=0.13u        ; as phase 1
-xpgi2n phi2_pg_inv phi2_pg_pre vss vss sg13_lv_nmos w=1u l=0.13u        ; as phase 1
-xpgo2p phi2_pg phi2_pg_inv vin vin sg13_lv_pmos w=4u l=0.13u ng=2       ; as phase 1
-xpgo2n phi2_pg phi2_pg_inv vss vss sg13_lv_nmos w=5u l=0.13u ng=2       ; as phase 1
+* PHASE 1 NMOS GATE: falls with s1 low (break), rises once s1 is high and phi1_pg is high (make)
+xu1pa u1 s1 vin vin sg13_lv_pmos w=6u l=0.2u                       ; u1 rises, the break of N1
+xu1pb u1 phi1_pg vin vin sg13_lv_pmos w=0.5u l=0.2u                ; keeps u1 high until phi1_pg is up
+xu1na u1 phi1_pg u1_mid vss sg13_lv_nmos w=2u l=0.3u               ; waits for the PMOS gate, so N1 never meets P1
+xu1nb u1_mid s1 vss vss sg13_lv_nmos w=3u l=0.3u                   ; foot
+xng1p phi1_ng u1 vin vin sg13_lv_pmos w=32u l=0.2u ng=4            ; the make of N1, 140 ns at ss, 0 C, 0.35 V, 7 ns at tt, 0.40 V
+xng1n phi1_ng u1 vss vss sg13_lv_nmos w=2u l=0.3u                  ; the break of N1, done long before phi2_ng rises
+
+* PHASE 2, a copy of phase 1 with the roles of the two nets crossed
+xpg2pa phi2_pg c2 vin vin sg13_lv_pmos w=24u l=0.2u ng=4           ; as xpg1pa
+xpg2pb phi2_pg phi1_ng vin vin sg13_lv_pmos w=0.5u l=0.2u          ; as xpg1pb
+xpg2na phi2_pg phi1_ng pg2_mid vss sg13_lv_nmos w=14u l=0.3u ng=2  ; as xpg1na
+xpg2nb pg2_mid c2 pgfoot vss sg13_lv_nmos w=24u l=0.3u ng=2        ; as xpg1nb
+xu2pa u2 s2 vin vin sg13_lv_pmos w=6u l=0.2u                       ; as xu1pa
+xu2pb u2 phi2_pg vin vin sg13_lv_pmos w=0.5u l=0.2u                ; as xu1pb
+xu2na u2 phi2_pg u2_mid vss sg13_lv_nmos w=2u l=0.3u               ; as xu1na
+xu2nb u2_mid s2 vss vss sg13_lv_nmos w=3u l=0.3u                   ; as xu1nb
+xng2p phi2_ng u2 vin vin sg13_lv_pmos w=32u l=0.2u ng=4            ; as xng1p
+xng2n phi2_ng u2 vss vss sg13_lv_nmos w=2u l=0.3u                  ; as xng1n
 
 * CLOCK DETECTOR
-* Each clk period moves a quarter of the remaining headroom from charge onto detect, and the leak empties detect when clk stops.
-* The leak is a PMOS because a long NMOS leaks 2.5 nA at ff 70 C, more than the bucket delivers.
-xfill charge clk vin vin sg13_lv_pmos w=0.3u l=1u                       ; long L cuts the off current to 0.6 pA, a twentieth of the leak
-xdump detect clk_inv charge vin sg13_lv_pmos w=0.3u l=1u                ; as xfill
-xcharge charge vss cap_cmim w=4.2u l=4.2u                               ; 26 fF bucket, 0.26 of the total
-xdetect detect vss cap_cmim w=7u l=7u                                   ; 74 fF, linear so the step count holds at any vin
-xleak vss detect detect vin sg13_lv_pmos w=0.5u l=0.13u                 ; off PMOS tracks the switch leakage over corners, 12 pA at tt and 0.7 nA at ff 70 C
+* idle sits at vin while held. It hangs from vin on a capacitor, so it follows vin up at any ramp
+* (50 us to 10 ms) and after any drop to 0 V, and each clk period a bucket takes a fifth of its
+* charge to vss, so run rises after four to five periods. When clk stops the leak returns idle to
+* vin and the hold closes again: in 0.05 ms at ff, 70 C, 2 to 3 ms at tt and about 0.1 s at ss,
+* 0 C. The switches are stacked so that the leak beats their off current 4.5 to 15 times at every
+* corner, while the bucket still holds idle near 0.2 vin at ff, 70 C and 240 kHz.
+xcidle idle vin cap_cmim w=9u l=9u                                 ; 120 fF to vin
+xcbkt bkt vss cap_cmim w=4.5u l=4.5u                               ; 30 fF bucket
+xdump1 bkt clkb bkt_mid vss sg13_lv_nmos w=0.15u l=0.2u            ; empties the bucket while clk is low
+xdump2 bkt_mid clkb vss vss sg13_lv_nmos w=0.15u l=0.2u            ; stack
+xtake1 idle clk idle_mid vss sg13_lv_nmos w=0.15u l=0.2u           ; shares idle with the bucket while clk is high, off while clk rests low at power-up
+xtake2 idle_mid clk bkt vss sg13_lv_nmos w=0.15u l=0.2u            ; stack
+xleak idle vin vin vin sg13_lv_pmos w=1u l=0.13u                   ; off PMOS, returns idle to vin when clk stops, 4.5 to 15 times the stacked switches
+xfloori vss idle idle vin sg13_lv_pmos w=0.3u l=1u                 ; a vin drop couples idle below vss, this diode brings it back so the next rise holds; off above vss
 
-* SCHMITT TRIGGER
-* Trips up at about 0.63 vin and back at about 0.43 vin, so release takes four to five clk periods.
-xschp1 schmitt_p detect vin vin sg13_lv_pmos w=0.3u l=0.13u             ; small, input sits near a rail
-xschp2 hold detect schmitt_p vin sg13_lv_pmos w=0.3u l=0.13u            ; small
-xschp3 schmitt_p hold vss vin sg13_lv_pmos w=0.3u l=0.13u               ; feedback, sets the falling threshold
-xschn1 schmitt_n detect vss vss sg13_lv_nmos w=0.3u l=0.13u             ; small
-xschn2 hold detect schmitt_n vss sg13_lv_nmos w=0.3u l=0.13u            ; small
-xschn3 schmitt_n hold vin vss sg13_lv_nmos w=0.3u l=0.13u               ; feedback, sets the rising threshold
+* SCHMITT TRIGGER, run = not idle, holds at about 0.6 vin and releases at about 0.4 vin
+xschp1 sch_p idle vin vin sg13_lv_pmos w=2u l=0.2u                 ; drives the 110 fF foot gate
+xschp2 run idle sch_p vin sg13_lv_pmos w=2u l=0.2u                 ; as xschp1
+xschpf sch_p run vss vin sg13_lv_pmos w=0.15u l=0.5u               ; feedback, sets the release threshold
+xschn2 run idle sch_n vss sg13_lv_nmos w=0.3u l=0.5u               ; run low while idle is high, a robust NMOS path
+xschn1 sch_n idle vss vss sg13_lv_nmos w=0.3u l=0.5u               ; stack
+xschnf sch_n run vin vss sg13_lv_nmos w=0.15u l=1u                 ; feedback, sets the hold threshold
+
+* POWER-UP REST
+* rst also hangs from vin on a capacitor, so it is near vin from the first millivolts of any ramp.
+* Below about 0.15 V no PMOS can slew the gate nets as fast as a 50 us ramp, so NMOS followers
+* from vin, gated by rst, lift all four gate nets with vin (both final PMOS off, both final NMOS
+* on), and NMOS gated by rst hold c and u low. run pulls rst to vss at the release.
+xcrst rst vin cap_cmim w=13u l=13u                                 ; 250 fF to vin, four times the gate load on rst
+xleakr rst vin vin vin sg13_lv_pmos w=0.15u l=0.13u                ; keeps rst at vin while held
+xrstn rst run vss vss sg13_lv_nmos w=0.5u l=0.3u                   ; clears rst at the release
+xfloorr vss rst rst vin sg13_lv_pmos w=0.3u l=1u                   ; as xfloori
+xrstpg1 vin rst phi1_pg vss sg13_lv_nmos w=6u l=0.5u               ; follower, phi1_pg rises with vin
+xrstpg2 vin rst phi2_pg vss sg13_lv_nmos w=6u l=0.5u               ; follower
+xrstng1 vin rst phi1_ng vss sg13_lv_nmos w=6u l=0.5u               ; follower, phi1_ng rises with vin
+xrstng2 vin rst phi2_ng vss sg13_lv_nmos w=6u l=0.5u               ; follower
+xrstu1 u1 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; u1 low, so xng1p pulls phi1_ng up
+xrstu2 u2 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; u2 low
+xrstc1 c1 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; c1 low, so xpg1pa pulls phi1_pg up
+xrstc2 c2 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; c2 low
 
 * WIRE LOADS
 * Local routing of about 10 um on each inner node. Without it the regenerative stages switch
 * in picoseconds and the solver stops with 'timestep too small'.
-xwclk_pass clk_pass vss cparasitic c=2f
-xwclk_inv clk_inv vss cparasitic c=2f
-xwphase1_inv phase1_inv vss cparasitic c=2f
-xwphase2_inv phase2_inv vss cparasitic c=2f
-xwphase1_mid phase1_mid vss cparasitic c=2f
-xwhold hold vss cparasitic c=2f
-xwphase1 phase1 vss cparasitic c=2f
-xwphase2_mid phase2_mid vss cparasitic c=2f
-xwphase2 phase2 vss cparasitic c=2f
-xwphi1_nor_mid phi1_nor_mid vss cparasitic c=2f
-xwphi1_pg_inv phi1_pg_inv vss cparasitic c=2f
-xwphi1_ng_pre phi1_ng_pre vss cparasitic c=2f
-xwphi1_ng_inv phi1_ng_inv vss cparasitic c=2f
-xwphi1_pg_pre phi1_pg_pre vss cparasitic c=2f
-xwphi1_nand_mid phi1_nand_mid vss cparasitic c=2f
-xwphi2_nor_mid phi2_nor_mid vss cparasitic c=2f
-xwphi2_pg_inv phi2_pg_inv vss cparasitic c=2f
-xwphi2_ng_pre phi2_ng_pre vss cparasitic c=2f
-xwphi2_ng_inv phi2_ng_inv vss cparasitic c=2f
-xwphi2_pg_pre phi2_pg_pre vss cparasitic c=2f
-xwphi2_nand_mid phi2_nand_mid vss cparasitic c=2f
-xwcharge charge vss cparasitic c=2f
-xwdetect detect vss cparasitic c=2f
-xwschmitt_p schmitt_p vss cparasitic c=2f
-xwschmitt_n schmitt_n vss cparasitic c=2f
+xwclkb clkb vss cparasitic c=2f
+xws1 s1 vss cparasitic c=2f
+xws2 s2 vss cparasitic c=2f
+xws1_mid s1_mid vss cparasitic c=2f
+xws2_mid s2_mid vss cparasitic c=2f
+xwc1 c1 vss cparasitic c=2f
+xwc2 c2 vss cparasitic c=2f
+xwpg1_mid pg1_mid vss cparasitic c=2f
+xwpg2_mid pg2_mid vss cparasitic c=2f
+xwpgfoot pgfoot vss cparasitic c=2f
+xwu1 u1 vss cparasitic c=2f
+xwu2 u2 vss cparasitic c=2f
+xwu1_mid u1_mid vss cparasitic c=2f
+xwu2_mid u2_mid vss cparasitic c=2f
+xwidle idle vss cparasitic c=2f
+xwidle_mid idle_mid vss cparasitic c=2f
+xwbkt_mid bkt_mid vss cparasitic c=2f
+xwrun run vss cparasitic c=2f
+xwsch_p sch_p vss cparasitic c=2f
+xwsch_n sch_n vss cparasitic c=2f
+xwrst rst vss cparasitic c=2f
 
 .ends malup_drv
