@@ -1,9 +1,9 @@
 .subckt malup_core vin phi1_pg phi1_ng phi2_pg phi2_ng vout vss
 
 * FINAL INVERTERS
-xmp1 p1 phi1_pg vin vin sg13_lv_pmos w=76u l=0.3u ng=12   ; twice the first cut's current at ss and 0 C for the same off current, since L=0.3 gives 26% more per um there and leaks 40% less
+xmp1 p1 phi1_pg vin vin sg13_lv_pmos w=76u l=0.3u ng=16   ; twice the first cut's current at ss and 0 C for the same off current, since L=0.3 gives 26% more per um there and leaks 40% less
 xmn1 p1 phi1_ng vss vss sg13_lv_nmos w=24u l=0.5u ng=8    ; long L for low Vth, twice the first cut so the plates sit lower while vin is below 0.1 V
-xmp2 p2 phi2_pg vin vin sg13_lv_pmos w=76u l=0.3u ng=12   ; same as xmp1
+xmp2 p2 phi2_pg vin vin sg13_lv_pmos w=76u l=0.3u ng=16   ; same as xmp1
 xmn2 p2 phi2_ng vss vss sg13_lv_nmos w=24u l=0.5u ng=8    ; same as xmn1
 
 * STAGE 1

@@ -3,8 +3,8 @@ import os
 import klayout.db as db
 
 # DEVICE SIZES FROM THE SCHEMATIC, W and L in um
-FINAL_PMOS = dict(w=48.0, l=0.2, ng=8)
-FINAL_NMOS = dict(w=12.0, l=0.5, ng=4)
+FINAL_PMOS = dict(w=76.0, l=0.3, ng=16)  # 4.75 um fingers, on the 5 nm grid
+FINAL_NMOS = dict(w=24.0, l=0.5, ng=8)
 FINAL_PMOS_ROOM = 2 * FINAL_PMOS["w"]  # the inverter is placed for a PMOS this wide
 SWITCH_NMOS = [dict(w=3.0, l=0.5, ng=1), dict(w=10.0, l=0.5, ng=2),
                dict(w=20.0, l=0.5, ng=4), dict(w=32.0, l=0.5, ng=8)]
