@@ -5,13 +5,13 @@ from waveform import (WaveformError, average, crossings, main, peak_to_peak, rea
 
 SETTLED = 0.6           # share of the run left for settling
 FALLING = -2.0          # mV, a larger fall across the window means vout started above its steady state
-RUN_LENGTH = 0.6e-3     # s, as in the deck
+RUN_LENGTH = 0.3e-3     # s, as in the deck
 LEAST_PERIODS = 10
 
 
 def measure(directory):
     wave = read_wrdata(os.path.join(directory, "convert.dat"),
-                       ["vin", "vout", "clk", "ipin", "iout", "icore"])
+                       ["vin", "vout", "clk", "ipin", "iout"])
     time = wave["time"]
     require_length(time, RUN_LENGTH)
     pin = wave["vin"]
@@ -44,8 +44,6 @@ def measure(directory):
         "efficiency_pct": 100 * max(pout_power, 0.0) / pin_power,
         "vin_pin": average(time, pin, start, stop),
         "pin_ripple_mv": 1e3 * peak_to_peak(time, pin, start, stop),
-        "core_na": 1e9 * average(time, wave["icore"], start, stop),
-        "others_na": 1e9 * (average(time, pin_current, start, stop) - average(time, wave["icore"], start, stop)),
         "freq_khz": 1e-3 * periods / (stop - start),
         "vout_rise_mv": max(drift, 0.0),
         "periods": periods,

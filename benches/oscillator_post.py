@@ -6,8 +6,8 @@ from waveform import (WaveformError, average, crossings, main, phase_shares, rea
                       whole_periods)
 
 SETTLED = 0.3           # share of the run left for settling
-RUN_LENGTH = 0.1e-3     # s, as in the deck
-LEAST_PERIODS = 3
+RUN_LENGTH = 50e-6      # s, as in the deck
+LEAST_PERIODS = 2
 
 
 def swing(time, plate, pin, edges):

@@ -109,3 +109,130 @@ not yet built says so.
      - The reverse mode is stated in the datasheet from a measurement.
      - 100 nF at 3.0 V and 1.45 V, source stepped to 0 V and to open, 10
        ms, outside CI; not run yet.
+
+Review of the first cut
+-----------------------
+
+The first cut was reread and its benches rerun (a whole .ci/run on a clean
+clone and one-off bench runs). The findings below are covered by the test or
+run in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R12
+     - ss_cold, 0.40 V, 200 nA: both plates sit above half the pin for 3.5%
+       of each period and neither is below a tenth of it for 7.1%, because
+       the late NMOS gate edge comes through a two-high PMOS stack. At
+       0.35 V the plates do not switch at all.
+     - serious
+     - RESULT_R12_FIX
+     - The oscillator bench prints both_high_pct, neither_low_pct and
+       both_low_pct. The rows phase_overlap and phase_float (at most 1% at
+       every corner, 0.35 to 0.60 V, 0 and 200 nA) and their four mismatch
+       rows judge them. RESULT_R12
+   * - R13
+     - Start-up is current-limited: Vout rises linearly, 0.8 V/ms at ss_cold
+       (0.78 V at 1.09 ms).
+     - serious
+     - The limiting device is the final inverter PMOS, which sits in
+       subthreshold saturation at the sagged pin (core-alone runs at tt,
+       0 C, 0.35 V: doubling it cuts the time to 0.9 V by 24%, doubling
+       every stage PMOS by 5%, widening the stage-1 NMOS from 3 to 10 um by
+       2%). RESULT_R13_FIX
+     - startup prints iout_rise_na, the mean output current while Vout
+       climbs from 0.3 to 0.6 V. RESULT_R13
+   * - R14
+     - The pump PMOS wells sit on their own stage outputs, so the off switch
+       gets no reverse body bias.
+     - serious
+     - A two-PMOS well selector (each well at the higher of its stage output
+       and the next stage's opposite flying node) was built and compared
+       with the conventional tie. The selector takes away the forward body
+       bias that the conducting switch gets from the conventional tie, so
+       start-up slows by 6 to 15% while efficiency gains under 1%. The cell
+       keeps the conventional tie.
+     - ``make well-bias`` writes the A/B record doc/well_bias.md (schematic
+       core, pump bench): at tt, 230 kHz 1.760 against 1.759 V and 75.9
+       against 76.2% core efficiency; start-up to 0.9 V at ss_cold 832
+       against 955 us. The peak p+/n-well forward bias is 0.30 V at start-up
+       and 0.43 V at ff_hot, 0.60 V, where the kit's vertical PNP carries
+       2.3e-5 pC to the substrate over the whole start.
+   * - R15
+     - The frequency spreads about 30% under mismatch; three of ten samples
+       at ss_cold, 0.60 V fall below 80 kHz.
+     - serious
+     - RESULT_R15_FIX
+     - The frequency sigma over the mismatch samples is in the README.
+       ``make crossings`` runs ten samples at ss_cold, 0.60 V and at ff_hot,
+       0.40 V. RESULT_R15
+   * - R16
+     - The sign-off tolerances (abstol=1e-13, chgtol=1e-17) cost about 2.5
+       times the CPU time.
+     - serious
+     - RESULT_R16_FIX
+     - .ci/run prints its wall and CPU time. RESULT_R16
+   * - R17
+     - Convert does not settle at ss_cold.
+     - minor
+     - RESULT_R17_FIX
+     - vout_400 measured at every corner. RESULT_R17
+   * - R18
+     - Vout falls 9 to 40 uV before the first clock edge, because the plates
+       float up while the driver has too little supply to hold them.
+     - minor
+     - RESULT_R18_FIX
+     - startup_monotonic and startup_350_monotonic. RESULT_R18
+   * - R19
+     - The pump bench drives the core's gates from ideal pulse sources.
+     - minor
+     - Each of the four gates is driven from a pulse source with 20 ns
+       edges through 25 kohm, the output resistance of the drive's output
+       devices at tt and 0.40 V (23 to 31 kohm, measured on the device
+       alone).
+     - The pump bench of signoff/malup_core.toml: core_vout on the
+       extracted core is 1.582 V at tt, 1.232 V at ss_cold and 1.519 V at
+       ff_hot (RESULT_CORE_RUN).
+
+Cases of a second reading of the plan
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - Drawn phase wiring and bottom plates of 1.2 pF per flying capacitor
+       would drop efficiency to about 37% at tt while the schematic rows
+       still print 56 to 65%.
+     - serious
+     - signoff/malup.toml gives malup_core its layout, so every row of the
+       macro, convert included, simulates the extracted core with the other
+       blocks on their schematics.
+     - The sign-off table marks vout_typical, vout_400, vout_350 and
+       efficiency as measured on the layout. The extracted plate buses
+       carry 314 fF each to the substrate, 78 fF per flying capacitor.
+       RESULT_S1
+   * - S2
+     - After a dropout that empties Vout, charge left on the clock detector
+       could leave the hold released, so a phase rises with Vin before the
+       ring runs.
+     - serious
+     - RESULT_S2_FIX
+     - The restart bench (Vin 0.40 V to 0 V until Vout is empty, then back)
+       prints vout_fall_mv, judged by restart_monotonic at every corner;
+       startup_monotonic_mismatch judges the ten start-up samples; the
+       10 ms ramp is among the crossings. The first cut failed it at tt:
+       Vout rose to 15 mV before the first clock edge and fell 0.34 mV.
+       RESULT_S2

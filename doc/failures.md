@@ -20,6 +20,28 @@ each transfer.
 **Pump bench would not load as an include.** The title line was read as a device. In an included
 file the first line is netlist, so the bench's title line starts with an asterisk.
 
+**Start-up was current-limited.** Vout rose linearly during start-up, 0.8 V/ms at ss, 0 C. Core-alone
+runs at tt, 0 C, 0.35 V found the final PMOS in subthreshold saturation: each plate reached 0.21 V
+within 6% of the period and crept to 0.30 V over the rest of the half period. Doubling it cut the
+time to 0.9 V by 24%, while doubling every stage PMOS gave 5% and widening the stage-1 NMOS from 3 to
+10 um gave 2%. The final PMOS is now 76u/0.3u, which carries twice the first cut's current at ss and
+0 C for the same off current.
+
+**Well selectors slowed start-up.** Pump PMOS wells held at the higher of the stage output and the
+next stage's opposite flying node sat about 0.14 V above the conducting switch's source, which took
+away the forward body bias that the conventional tie gives, while every switch runs in subthreshold.
+Start-up was 6 to 15% slower for under 1% of efficiency, so the wells stay on their stage outputs
+(doc/well_bias.md).
+
+**Pump bench read ss, 0 C 0.12 V high.** At ss and 0 C the stages take milliseconds to settle, and
+the initial conditions were fitted to tt, so vout was still falling in the window. Each stage now
+starts 100 mV below the tt fit, so every corner rises into the window and the figure is a lower
+bound.
+
+**Final PMOS fingers off the grid.** 76 um in 12 fingers gives 6.333 um fingers, which the drawn
+core cannot place on the 5 nm grid (1872 off-grid contacts in DRC). The device is 16 fingers of
+4.75 um.
+
 ## Reference and oscillator
 
 **Filter capacitor leaked 26 nA.** The NMOS capacitor had its drain on vlo and its gate on vss, so it
@@ -42,6 +64,25 @@ deep in subthreshold. They are now L = 0.5 um, and the Schmitt PMOS went from 1 
 **Start-up path kept injecting 0.5 nA at ff, 70 C.** The leakage pull-down on the sense node leaked
 1.4 nA and balanced the Iref copy. It was shrunk to 0.15u/8u, which leaves about 0.1 nA.
 
+**Frequency spread of 27% sigma under mismatch.** The subthreshold mirror and starve devices were 0.5
+to 8 um2, where the kit's threshold mismatch (3.9 mV um for NMOS, 2.2 mV um for PMOS) is tens of
+percent of current. They are now 25 to 50 um2 at the same W/L, which gives 2.2 to 3.1% sigma.
+
+**Larger reference did not start at ss, 0 C.** About ten times more capacitance on ngate, and a
+sense node that followed vlo during the ramp because the PMOS copy leaked more than the
+leakage pull-down, kept the reference off for over 400 us at a 0.31 V pin. The start-up detector
+now compares two copies of the unit NMOS, one with its source on the resistor, so the decision is a
+ratio of matched devices with no leakage threshold.
+
+**Current-comparing detector stayed balanced at zero current.** A detector comparing the PMOS mirror
+current with the unit current read balanced in the zero-current state at ss, 0 C, because about
+150 pA of gate tunnelling from pgate into ngate through the 200 um2 wide device kept the two equal.
+The resistor-drop comparison replaced it.
+
+**NMOS start device leaked 23 nA at ff, 70 C.** An NMOS pulling pgate, with its gate near 0 V and a
+large W/L, leaked about Iref once the loop ran. A PMOS starter whose gate is pulled to vlo when the
+loop runs leaves at most 0.36 nA.
+
 ## Driver
 
 **Clock detector too weak at 0.26 V.** Minimum-size switches could not fill the charge bucket within
@@ -57,7 +98,26 @@ NMOS were resized and the splitter's pass gate narrowed to 0.2 um.
 
 **Long-channel logic broke the hold.** A trial with all driver devices at L = 0.3 um let a plate rise
 to 70 mV at a 0.14 V pin, because the long NMOS's off current matched the PMOS on current there. The
-logic stays at L = 0.13 um.
+logic stayed at L = 0.13 um in the first cut. The rebuilt drive below uses L = 0.3 NMOS and holds the gate nets with NMOS followers from vin while the supply is low.
+
+**Phases overlapped at ss, 0 C.** Both plates sat above half the pin for 3.5% of each period at
+0.40 V, and at 0.35 V the plates did not switch at all. At ss, 0 C and 0.3 V an L = 0.13 NMOS carries
+1.3 nA/um against 100 nA/um at L = 0.5, and a PMOS about 3 nA/um, while the gap logic was built from
+L = 0.13 devices with PMOS stacks. The drive was rebuilt with logic NMOS at L = 0.3 and PMOS at
+L = 0.2, no PMOS in series, every conditional edge on an NMOS stack, and one self-timed order per
+transition taken from the gate nets themselves.
+
+**Restart released the hold.** After a dropout that emptied vout, the first cut's detector released
+13 us after Vin returned (at 0.10 V), long before the first clock edge, and a plate lifted vout from
+2 to 54 mV at ss, 0 C. The detector node now hangs from vin on a capacitor and sits at vin while
+held, so it follows any ramp and a drop to 0 V resets it.
+
+**Plates floated up below 0.2 V of supply.** No PMOS can slew the gate nets as fast as a 50 us ramp
+below about 0.15 V, so the plates rose by tens of millivolts and lifted vout. NMOS followers from vin,
+gated by a node that hangs from vin on a capacitor, now lift all four gate nets with vin, and the
+final NMOS doubled. The fall before the first clock edge dropped from 9 to 40 uV to 0 to 6 uV, but
+not to zero: even ideal gate drive leaves the final PMOS's off current lifting the plates by 4 to 7 mV
+at a 40 mV pin.
 
 ## Benches
 
@@ -92,3 +152,20 @@ pump draws extra current, the pin sits 20 to 30 mV low and the ring, whose frequ
 over Vin, ran fast: 505 kHz at ff, 70 C. The oscillator bench starts near the tt steady state
 instead, and the ring's timing capacitors grew from 1.3 to 1.4 um wide, which gives 92.8 kHz at
 ss, 0 C, 0.60 V and 427.9 kHz at ff, 70 C, 0.40 V.
+
+**Tight tolerances still needed.** The sign-off options abstol=1e-13 and chgtol=1e-17 were meant to
+go. Without them the oscillator bench at ff, 70 C, 0.60 V still stops with a 6e-20 s step at node vin
+within 2 us, with the new drive too. The stop needs the drive attached: ref and osc alone run, and
+the drive on an ideal fixed supply runs. Replacing the reservoir and filter MOS capacitors, the
+detector MIM capacitors or every rhigh by ideal elements, more wire load on the regenerative nodes,
+or giving each block its own copy of vin did not cure it, and the step collapses in one go, which
+points to Newton failing rather than to truncation error. chgtol of 5e-16 or below carries the run
+through, at about the cost of the present options, so they stay.
+
+**Layout checks: grid and enclosure.** The first drawn core failed DRC where the Metal2 source bars
+ended 15 nm past the outer Via1 (M2.c1) and where the gate poly bar left 20 nm around a contact of
+the final PMOS (Cnt.d). The bars now run 0.1 um past the active edge and the poly bar 0.1 um beyond
+the outer fingers.
+
+**LVS refused the wire loads.** The schematic's cparasitic wire loads count as ideal elements in LVS.
+They were removed once the core was drawn, and every row now simulates its extracted netlist.
