@@ -9,7 +9,7 @@ BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo sim test unit signoff layout phase-gap bench-times well-bias crossings
+.PHONY: all demo sim test unit signoff layout core-picture phase-gap bench-times well-bias crossings
 
 all: test
 
@@ -58,6 +58,10 @@ well-bias: $(VENV)/bin/python
 # DRAWN CORE
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
+
+# PYTHON_EXE is a Python with the klayout module
+core-picture: layout
+	$${PYTHON_EXE:-python3} benches/core_picture.py
 
 # OUTSIDE CI
 crossings: $(VENV)/bin/python

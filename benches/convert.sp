@@ -16,7 +16,7 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 
 .save v(vin) v(vout) v(xdut.clk) i(vsrc) i(vmeter)
 
-.tran 20n 0.3m 0 50n
+.tran 20n 0.25m 0 50n
 
 .control
 run

@@ -5,8 +5,8 @@ from waveform import (WaveformError, average, crossings, main, peak_to_peak, rea
 
 SETTLED = 0.6           # share of the run left for settling
 FALLING = -2.0          # mV, a larger fall across the window means vout started above its steady state
-RUN_LENGTH = 0.3e-3     # s, as in the deck
-LEAST_PERIODS = 10
+RUN_LENGTH = 0.25e-3    # s, as in the deck
+LEAST_PERIODS = 8
 
 
 def measure(directory):

@@ -25,7 +25,7 @@ RUNS = [
      ["--corner", "ff_hot", "--samples", "10", "--at", "vdd=0.4", "--at", "iload=2e-7"]),
     ("ramp_10ms", "start-up at tt with a 10 ms Vin ramp to 0.40 V, 100 nA",
      "signoff/malup.toml", "startup",
-     ["--corner", "tt", "--samples", "0", "--at", "vdd=0.4", "--at", "iload=1e-7",
+     ["--corner", "tt", "--samples", "0", "--at", "vdd=0.4", "--at", "iload=1e-7", "--at", "temp=27",
       "--at", "edge=10e-3", "--at", "runtime=12e-3"]),
 ]
 

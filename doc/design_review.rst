@@ -132,7 +132,11 @@ run in the last column.
        the late NMOS gate edge comes through a two-high PMOS stack. At
        0.35 V the plates do not switch at all.
      - serious
-     - RESULT_R12_FIX
+     - The drive was rebuilt with logic NMOS at L = 0.3 um and PMOS at
+       L = 0.2 um, with no PMOS in series. Each transition runs in one
+       self-timed order: the old high plate's PMOS gate rises, its NMOS gate
+       rises, and that same gate net opens the NMOS stack that pulls the new
+       high plate's PMOS gate down. The final PMOS grew to 76u/0.3u.
      - The oscillator bench prints both_high_pct, neither_low_pct and
        both_low_pct. The rows phase_overlap and phase_float (at most 1% at
        every corner, 0.35 to 0.60 V, 0 and 200 nA) and their four mismatch
@@ -145,7 +149,8 @@ run in the last column.
        subthreshold saturation at the sagged pin (core-alone runs at tt,
        0 C, 0.35 V: doubling it cuts the time to 0.9 V by 24%, doubling
        every stage PMOS by 5%, widening the stage-1 NMOS from 3 to 10 um by
-       2%). RESULT_R13_FIX
+       2%). The final PMOS is now 76u/0.3u (twice the first cut's current at ss
+       and 0 C for the same off current), and nothing else was widened.
      - startup prints iout_rise_na, the mean output current while Vout
        climbs from 0.3 to 0.6 V. RESULT_R13
    * - R14
@@ -168,7 +173,12 @@ run in the last column.
      - The frequency spreads about 30% under mismatch; three of ten samples
        at ss_cold, 0.60 V fall below 80 kHz.
      - serious
-     - RESULT_R15_FIX
+     - The reference's unit NMOS is 25 um2, its loop mirrors 40 um2 and its
+       output 50 um2; the ring's bias diodes, copies and starve devices are
+       40 to 50 um2 at the first cut's W/L. The timing capacitance was
+       re-centred between ss_cold at 0.60 V and ff_hot at 0.40 V. The larger
+       reference needed a new start-up detector, which compares two copies of
+       the unit NMOS across the resistor drop.
      - The frequency sigma over the mismatch samples is in the README.
        ``make crossings`` runs ten samples at ss_cold, 0.60 V and at ff_hot,
        0.40 V. RESULT_R15
@@ -176,18 +186,34 @@ run in the last column.
      - The sign-off tolerances (abstol=1e-13, chgtol=1e-17) cost about 2.5
        times the CPU time.
      - serious
-     - RESULT_R16_FIX
+     - Not mended. Without the tight tolerances the oscillator bench at
+       ff_hot, 0.60 V still stops within 2 us, with the new drive too. The
+       stop needs the drive attached (ref and osc alone run, and so does the
+       drive on an ideal fixed supply), and ideal replacements of the MOS
+       capacitors, the MIM capacitors or the rhigh resistors did not cure it.
+       The CPU time was cut instead: convert runs 0.3 ms from a start below
+       every corner's steady state, the oscillator bench 50 us, and reltol
+       is 3e-4, which moved a start-up time by 0.15 us in 268 us.
      - .ci/run prints its wall and CPU time. RESULT_R16
    * - R17
      - Convert does not settle at ss_cold.
      - minor
-     - RESULT_R17_FIX
+     - Every stage starts just below the ss_cold step (0.8 of the pin less
+       the load's drop), so vout rises into the window at every corner and
+       the figure is a lower bound; vout_rise_mv prints the rise across the
+       window. A one-off 1.5 ms run at ss_cold from that kind of start (not
+       kept) still rose at 6 mV per 0.1 ms at 1.4 ms, at 1.513 V, heading
+       for about 1.56 V.
      - vout_400 measured at every corner. RESULT_R17
    * - R18
      - Vout falls 9 to 40 uV before the first clock edge, because the plates
        float up while the driver has too little supply to hold them.
      - minor
-     - RESULT_R18_FIX
+     - NMOS followers from vin, gated by a node that hangs from vin on a
+       capacitor, lift all four gate nets with vin from the first millivolts
+       of any ramp, and the final NMOS doubled. Even ideal gate drive leaves
+       the final PMOS's off current lifting the plates by 4 to 7 mV at a
+       40 mV pin, so the row stays open.
      - startup_monotonic and startup_350_monotonic. RESULT_R18
    * - R19
      - The pump bench drives the core's gates from ideal pulse sources.
@@ -229,7 +255,9 @@ Cases of a second reading of the plan
        could leave the hold released, so a phase rises with Vin before the
        ring runs.
      - serious
-     - RESULT_S2_FIX
+     - The clock detector's node hangs from vin on a capacitor and sits at
+       vin while held, so it follows any ramp and a drop to 0 V resets it;
+       a leak returns it to vin when the clock stops.
      - The restart bench (Vin 0.40 V to 0 V until Vout is empty, then back)
        prints vout_fall_mv, judged by restart_monotonic at every corner;
        startup_monotonic_mismatch judges the ten start-up samples; the

@@ -1,0 +1,82 @@
+# Crossings
+
+Made by `make crossings` (benches/crossings.py), outside CI, on the schematic. Each block's
+shortest bench runs at the corners that the specification's ranges allow beyond the sign-off's
+three: ss at 70 C with the passives at bcs (ss_hot) and ff at 0 C with the passives at wcs
+(ff_cold), at Vin 0.35 and 0.60 V. The mismatch runs at the two ends of the frequency band and
+a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` printed.
+
+## ref, oscillator and drive at the crossing corners, Vin 0.35 and 0.60 V
+
+`signoff sim /work/main/build/crossings/oscillator_crossings benches/crossings.toml oscillator --corner ss_hot,ff_cold --samples 0 --at vdd=0.35,0.6`
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pump clock frequency for Vin 0.40 to 0.60 V, unloaded and at 200 nA, every corner, schematic oscillator | at least 80, at most 500 | 67.601 | kHz | ff_cold iload=0 vdd=0.6 | 67.601 | 338.16 | missed on the schematic |
+| pump clock swing as a share of the Vin pin voltage, so that it tracks Vin | at least 95 | 120.64 | % | ss_hot iload=2e-07 vdd=0.35 | 120.64 | 127.12 | met on the schematic |
+| share of the clock period with both plates above half the pin | at most 1 | 0 | % | ss_hot iload=2e-07 vdd=0.35 | 0 | 0 | met on the schematic |
+| share of the clock period with neither plate below a tenth of the pin | at most 1 | 0.0235 | % | ss_hot iload=2e-07 vdd=0.6 | 0 | 0.0235 | met on the schematic |
+| phase_overlap_unloaded | at most 1 | 0 | % | ss_hot iload=0 vdd=0.35 | 0 | 0 | met on the schematic |
+| phase_float_unloaded | at most 1 | 0.03 | % | ss_hot iload=0 vdd=0.6 | 0 | 0.03 | met on the schematic |
+
+## schematic core at the crossing corners, Vin 0.35 and 0.60 V
+
+`signoff sim /work/main/build/crossings/pump_crossings benches/crossings_core.toml pump --corner ss_hot,ff_cold --samples 0 --at vdd=0.35,0.6`
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| core Vout at Vin 0.40 V and 200 nA, clocked at 80 kHz, the lowest frequency that the specification allows | at least 1.1 | 1.1817 | V | ss_hot fclk=80000.0 iload=2e-07 vdd=0.35 | 1.1817 | 2.5138 | met |
+
+## ten mismatch samples at ss_cold, Vin 0.60 V, unloaded
+
+`signoff sim /work/main/build/crossings/mismatch_slow signoff/malup.toml oscillator --corner ss_cold --samples 10 --at vdd=0.6 --at iload=0`
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pump clock frequency for Vin 0.40 to 0.60 V, unloaded and at 200 nA, every corner, schematic oscillator | at least 80, at most 500 | 89.145 | kHz | ss_cold iload=0.0 vdd=0.6 | 89.145 | 89.145 | met on the schematic |
+| pump clock frequency over the fixed-seed mismatch run, at its fast end | at most 500 | 91.449 | kHz | ss_cold iload=0.0 vdd=0.6 sample 3 | 83.671 | 91.449 | met on the schematic |
+| pump clock frequency over the fixed-seed mismatch run, at its slow end | at least 80 | 83.671 | kHz | ss_cold iload=0.0 vdd=0.6 sample 10 | 83.671 | 91.449 | met on the schematic |
+| pump clock swing as a share of the Vin pin voltage, so that it tracks Vin | at least 95 | 121.34 | % | ss_cold iload=0.0 vdd=0.6 | 121.34 | 121.34 | met on the schematic |
+| share of the clock period with both plates above half the pin | at most 1 | 0 | % | ss_cold iload=0.0 vdd=0.6 | 0 | 0 | met on the schematic |
+| share of the clock period with neither plate below a tenth of the pin | at most 1 | 0.005 | % | ss_cold iload=0.0 vdd=0.6 | 0.005 | 0.005 | met on the schematic |
+| phase_overlap_unloaded | at most 1 | 0 | % | ss_cold iload=0.0 vdd=0.6 | 0 | 0 | met on the schematic |
+| phase_float_unloaded | at most 1 | 0.005 | % | ss_cold iload=0.0 vdd=0.6 | 0.005 | 0.005 | met on the schematic |
+| phase_overlap_mismatch_loaded | at most 1 | 0 | % | ss_cold iload=0.0 vdd=0.6 sample 1 | 0 | 0 | met on the schematic |
+| phase_overlap_mismatch_unloaded | at most 1 | 0 | % | ss_cold iload=0.0 vdd=0.6 sample 1 | 0 | 0 | met on the schematic |
+| phase_float_mismatch_loaded | at most 1 | 0.005 | % | ss_cold iload=0.0 vdd=0.6 sample 1 | 0.004 | 0.005 | met on the schematic |
+| phase_float_mismatch_unloaded | at most 1 | 0.005 | % | ss_cold iload=0.0 vdd=0.6 sample 1 | 0.004 | 0.005 | met on the schematic |
+
+## ten mismatch samples at ff_hot, Vin 0.40 V, 200 nA
+
+`signoff sim /work/main/build/crossings/mismatch_fast signoff/malup.toml oscillator --corner ff_hot --samples 10 --at vdd=0.4 --at iload=2e-7`
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| pump clock frequency for Vin 0.40 to 0.60 V, unloaded and at 200 nA, every corner, schematic oscillator | at least 80, at most 500 | 444.4 | kHz | ff_hot iload=2e-07 vdd=0.4 | 444.4 | 444.4 | met on the schematic |
+| pump clock frequency over the fixed-seed mismatch run, at its fast end | at most 500 | 454.62 | kHz | ff_hot iload=2e-07 vdd=0.4 sample 3 | 420.75 | 454.62 | met on the schematic |
+| pump clock frequency over the fixed-seed mismatch run, at its slow end | at least 80 | 420.75 | kHz | ff_hot iload=2e-07 vdd=0.4 sample 10 | 420.75 | 454.62 | met on the schematic |
+| pump clock swing as a share of the Vin pin voltage, so that it tracks Vin | at least 95 | 122.53 | % | ff_hot iload=2e-07 vdd=0.4 | 122.53 | 122.53 | met on the schematic |
+| share of the clock period with both plates above half the pin | at most 1 | 0 | % | ff_hot iload=2e-07 vdd=0.4 | 0 | 0 | met on the schematic |
+| share of the clock period with neither plate below a tenth of the pin | at most 1 | 0.007 | % | ff_hot iload=2e-07 vdd=0.4 | 0.007 | 0.007 | met on the schematic |
+| phase_overlap_unloaded | at most 1 | 0 | % | ff_hot iload=2e-07 vdd=0.4 | 0 | 0 | met on the schematic |
+| phase_float_unloaded | at most 1 | 0.007 | % | ff_hot iload=2e-07 vdd=0.4 | 0.007 | 0.007 | met on the schematic |
+| phase_overlap_mismatch_loaded | at most 1 | 0 | % | ff_hot iload=2e-07 vdd=0.4 sample 1 | 0 | 0 | met on the schematic |
+| phase_overlap_mismatch_unloaded | at most 1 | 0 | % | ff_hot iload=2e-07 vdd=0.4 sample 1 | 0 | 0 | met on the schematic |
+| phase_float_mismatch_loaded | at most 1 | 0.014 | % | ff_hot iload=2e-07 vdd=0.4 sample 1 | 0.004 | 0.014 | met on the schematic |
+| phase_float_mismatch_unloaded | at most 1 | 0.014 | % | ff_hot iload=2e-07 vdd=0.4 sample 1 | 0.004 | 0.014 | met on the schematic |
+
+## start-up at tt with a 10 ms Vin ramp to 0.40 V, 100 nA
+
+`signoff sim /work/main/build/crossings/ramp_10ms signoff/malup.toml startup --corner tt --samples 0 --at vdd=0.4 --at iload=1e-7 --at edge=10e-3 --at runtime=12e-3`
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| time from the start of the 50 us Vin edge until Vout reaches 0.9 V, 100 nA load | at most 1000 |  | us |  |  |  | not measured |
+| time until the reference current reaches 90% of its final value | at most 1000 |  | us |  |  |  | not measured |
+| time until the pump clock completes its first full-swing period | at most 1000 |  | us |  |  |  | not measured |
+| largest fall between clock-period averages of Vout from the start of the Vin edge until Vout reaches 0.9 V | at most 0 |  | mV |  |  |  | not measured |
+| start-up from Vin 0.35 V, typical process at 0 and 70 C | at most 1000 |  | us |  |  |  | not measured |
+| startup_350_reference | at most 1000 |  | us |  |  |  | not measured |
+| startup_350_oscillator | at most 1000 |  | us |  |  |  | not measured |
+| startup_350_monotonic | at most 0 |  | mV |  |  |  | not measured |
+| stretch goal: start-up from Vin 0.32 V at typical | at most 1000 |  | us |  |  |  | not measured (stretch) |
