@@ -14,7 +14,7 @@ RUNS = [
     ("oscillator_crossings", "ref, oscillator and drive at the crossing corners, Vin 0.35 and 0.60 V",
      "benches/crossings.toml", "oscillator",
      ["--corner", "ss_hot,ff_cold", "--samples", "0", "--at", "vdd=0.35,0.6"]),
-    ("pump_crossings", "schematic core at the crossing corners, Vin 0.35 and 0.60 V",
+    ("pump_crossings", "extracted core at the crossing corners, Vin 0.35 and 0.60 V",
      "benches/crossings_core.toml", "pump",
      ["--corner", "ss_hot,ff_cold", "--samples", "0", "--at", "vdd=0.35,0.6"]),
     ("mismatch_slow", "ten mismatch samples at ss_cold, Vin 0.60 V, unloaded",
@@ -43,14 +43,15 @@ def run(name, config, bench, arguments):
     folder = os.path.join(OUT, name)
     command = ["signoff", "sim", "-j", CORES, "--out", folder, config, bench] + arguments
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return " ".join(command[:2] + command[5:]), result, table(folder)
+    return " ".join(command[:2] + command[6:]), result, table(folder)
 
 
 def main(selected=None):
     lines = [
         "# Crossings",
         "",
-        "Made by `make crossings` (benches/crossings.py), outside CI, on the schematic. Each block's",
+        "Made by `make crossings` (benches/crossings.py), outside CI, with the drawn core extracted and",
+        "the other blocks on their schematics. Each block's",
         "shortest bench runs at the corners that the specification's ranges allow beyond the sign-off's",
         "three: ss at 70 C with the passives at bcs (ss_hot) and ff at 0 C with the passives at wcs",
         "(ff_cold), at Vin 0.35 and 0.60 V. The mismatch runs at the two ends of the frequency band and",

@@ -1,6 +1,7 @@
 # Crossings
 
-Made by `make crossings` (benches/crossings.py), outside CI, on the schematic. Each block's
+Made by `make crossings` (benches/crossings.py), outside CI, with the drawn core extracted and
+the other blocks on their schematics. Each block's
 shortest bench runs at the corners that the specification's ranges allow beyond the sign-off's
 three: ss at 70 C with the passives at bcs (ss_hot) and ff at 0 C with the passives at wcs
 (ff_cold), at Vin 0.35 and 0.60 V. The mismatch runs at the two ends of the frequency band and
@@ -8,7 +9,7 @@ a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` 
 
 ## ref, oscillator and drive at the crossing corners, Vin 0.35 and 0.60 V
 
-`signoff sim /work/main/build/crossings/oscillator_crossings benches/crossings.toml oscillator --corner ss_hot,ff_cold --samples 0 --at vdd=0.35,0.6`
+`signoff sim benches/crossings.toml oscillator --corner ss_hot,ff_cold --samples 0 --at vdd=0.35,0.6`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -19,9 +20,9 @@ a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` 
 | phase_overlap_unloaded | at most 1 | 0 | % | ss_hot iload=0 vdd=0.35 | 0 | 0 | met on the schematic |
 | phase_float_unloaded | at most 1 | 0.03 | % | ss_hot iload=0 vdd=0.6 | 0 | 0.03 | met on the schematic |
 
-## schematic core at the crossing corners, Vin 0.35 and 0.60 V
+## extracted core at the crossing corners, Vin 0.35 and 0.60 V
 
-`signoff sim /work/main/build/crossings/pump_crossings benches/crossings_core.toml pump --corner ss_hot,ff_cold --samples 0 --at vdd=0.35,0.6`
+`signoff sim benches/crossings_core.toml pump --corner ss_hot,ff_cold --samples 0 --at vdd=0.35,0.6`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -29,7 +30,7 @@ a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` 
 
 ## ten mismatch samples at ss_cold, Vin 0.60 V, unloaded
 
-`signoff sim /work/main/build/crossings/mismatch_slow signoff/malup.toml oscillator --corner ss_cold --samples 10 --at vdd=0.6 --at iload=0`
+`signoff sim signoff/malup.toml oscillator --corner ss_cold --samples 10 --at vdd=0.6 --at iload=0`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -48,7 +49,7 @@ a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` 
 
 ## ten mismatch samples at ff_hot, Vin 0.40 V, 200 nA
 
-`signoff sim /work/main/build/crossings/mismatch_fast signoff/malup.toml oscillator --corner ff_hot --samples 10 --at vdd=0.4 --at iload=2e-7`
+`signoff sim signoff/malup.toml oscillator --corner ff_hot --samples 10 --at vdd=0.4 --at iload=2e-7`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -67,7 +68,7 @@ a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` 
 
 ## start-up at tt with a 10 ms Vin ramp to 0.40 V, 100 nA
 
-`signoff sim /work/main/build/crossings/ramp_10ms signoff/malup.toml startup --corner tt --samples 0 --at vdd=0.4 --at iload=1e-7 --at edge=10e-3 --at runtime=12e-3`
+`signoff sim signoff/malup.toml startup --corner tt --samples 0 --at vdd=0.4 --at iload=1e-7 --at edge=10e-3 --at runtime=12e-3`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
