@@ -16,7 +16,7 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 .include benches/steady_state.inc
 
 .save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.xcore.p1) v(xdut.xcore.p2)
-.tran 20n 40u 0 50n
+.tran 20n 50u 0 50n
 
 .control
 run

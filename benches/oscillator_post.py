@@ -6,7 +6,7 @@ from waveform import (WaveformError, average, crossings, main, phase_shares, rea
                       whole_periods)
 
 SETTLED = 0.3           # share of the run left for settling
-RUN_LENGTH = 40e-6      # s, as in the deck
+RUN_LENGTH = 50e-6      # s, as in the deck
 LEAST_PERIODS = 2
 
 

@@ -26,7 +26,7 @@ bload nload 0 i = ({iload} + {drain} * u({back} - time)) * min(1, max(v(nload), 
 .tran 20n {back + 1.1m} 0 50n
 
 .control
-* run through the dropout, then stop a few clock periods after vout passes 0.9 V again
+* run through the dropout, then stop 15 us after vout passes 0.9 V again
 stop when time > $&back
 run
 delete all
@@ -36,7 +36,7 @@ let last = length(time) - 1
 let crossed = time[last]
 if v(vout)[last] > 0.9
   delete all
-  let finish = crossed + 30e-6
+  let finish = crossed + 15e-6
   stop when time > $&finish
   resume
 end

@@ -16,14 +16,14 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 .tran 20n {runtime} 0 50n uic
 
 .control
-* stop a few clock periods after vout passes 0.9 V
+* stop 15 us after vout passes 0.9 V, at least a clock period
 stop when v(vout) > 0.9
 run
 let last = length(time) - 1
 let crossed = time[last]
 if v(vout)[last] > 0.9
   delete all
-  let finish = crossed + 30e-6
+  let finish = crossed + 15e-6
   stop when time > $&finish
   resume
 end

@@ -169,3 +169,20 @@ the outer fingers.
 
 **LVS refused the wire loads.** The schematic's cparasitic wire loads count as ideal elements in LVS.
 They were removed once the core was drawn, and every row now simulates its extracted netlist.
+
+**Convert lost its figures on the extracted core.** The convert deck probed the core's devices by
+name (@n.xdut.xcore.xmp1...) for the core's own supply current, and the extracted netlist numbers
+its devices anew, so every convert run ended in an error. The probes are gone; the core's input
+current apart from the other blocks comes from the pump bench.
+
+**The sign-off run took 239 CPU-minutes.** Convert ran 0.6 ms, the oscillator bench 0.1 ms, and the
+tolerances could not be loosened. Convert now runs 0.25 ms from a start below every corner, the
+oscillator bench 40 us with two whole periods as the least window, and reltol is 3e-4.
+
+**Restart stops at ff, 70 C.** ngspice stops with a timestep too small at node vin 5 ns after the
+source starts to return from 0 V, with the tight tolerances, with reltol 1e-4 or 3e-4, with a
+different dropout length and with a knee in the source's edge. The row stays open.
+
+**Ring at 67.6 kHz at ff, 0 C with rhigh at wcs.** The crossing run at 0.60 V put the ring below its
+80 kHz limit, slower than ss_cold at the same voltage (89 kHz). The cause is not analysed yet, and
+the case is listed as open.
