@@ -79,7 +79,8 @@ not yet built says so.
      - The core row at ff_hot has 30 to 60 mV of margin with 12 pF.
      - minor
      - 14 pF flying capacitors.
-     - core_vout at ff_hot, in the core's own configuration, not built yet.
+     - core_vout at ff_hot in signoff/malup_core.toml: 1.511 V on the
+       extracted core in the clean-clone .ci/run.
    * - R9
      - The stage-4 NMOS has about 0.27 V of drive at ss_cold with 0.07 to
        0.13 V of body effect.
@@ -140,7 +141,13 @@ run in the last column.
      - The oscillator bench prints both_high_pct, neither_low_pct and
        both_low_pct. The rows phase_overlap and phase_float (at most 1% at
        every corner, 0.35 to 0.60 V, 0 and 200 nA) and their four mismatch
-       rows judge them. RESULT_R12
+       rows judge them. In the sign-off run of the clean-clone .ci/run (extracted
+       core): both plates are never above half the pin together, at every
+       corner and in every sample; neither is below a tenth of it for at
+       most 0.036% of the period; the plates swing 100.8 to 124.5% of the
+       pin, 100.8% at ss_cold, 0.35 V. The dead time with both plates low is
+       printed (both_low_pct) and stays under 1.4% except at ss_cold, 0.35 V
+       (3.2%), where it is the final PMOS's own rise.
    * - R13
      - Start-up is current-limited: Vout rises linearly, 0.8 V/ms at ss_cold
        (0.78 V at 1.09 ms).
@@ -152,7 +159,9 @@ run in the last column.
        2%). The final PMOS is now 76u/0.3u (twice the first cut's current at ss
        and 0 C for the same off current), and nothing else was widened.
      - startup prints iout_rise_na, the mean output current while Vout
-       climbs from 0.3 to 0.6 V. RESULT_R13
+       climbs from 0.3 to 0.6 V. Same run: 253 nA at ss_cold and 542 nA at tt;
+       start-up at ss_cold 783 us and at tt, 0 C, 0.35 V 682 us; core_vout at
+       ff_hot 1.511 V on the extracted core.
    * - R14
      - The pump PMOS wells sit on their own stage outputs, so the off switch
        gets no reverse body bias.
@@ -166,7 +175,8 @@ run in the last column.
      - ``make well-bias`` writes the A/B record doc/well_bias.md (schematic
        core, pump bench): at tt, 230 kHz 1.760 against 1.759 V and 75.9
        against 76.2% core efficiency; start-up to 0.9 V at ss_cold 832
-       against 955 us. The peak p+/n-well forward bias is 0.30 V at start-up
+       against 955 us, with the first cut's final inverters (48u/0.2u PMOS).
+       The peak p+/n-well forward bias is 0.30 V at start-up
        and 0.43 V at ff_hot, 0.60 V, where the kit's vertical PNP carries
        2.3e-5 pC to the substrate over the whole start.
    * - R15
@@ -181,7 +191,12 @@ run in the last column.
        the unit NMOS across the resistor drop.
      - The frequency sigma over the mismatch samples is in the README.
        ``make crossings`` runs ten samples at ss_cold, 0.60 V and at ff_hot,
-       0.40 V. RESULT_R15
+       0.40 V. Same run: sigma 2.1% at 0.40 V, 200 nA (205.6 to 219.7 kHz)
+       and 2.9% at 0.60 V, unloaded (108.1 to 120.6 kHz); every corner
+       89.1 to 444.4 kHz. ``make crossings`` (doc/crossings.md): ss_cold
+       0.60 V gives 83.7 to 91.4 kHz and ff_hot 0.40 V 420.8 to 454.6 kHz
+       over the ten samples. The crossing ff, 0 C with the passives at wcs
+       misses at 0.60 V (67.6 kHz) and is listed as open.
    * - R16
      - The sign-off tolerances (abstol=1e-13, chgtol=1e-17) cost about 2.5
        times the CPU time.
@@ -194,7 +209,10 @@ run in the last column.
        The CPU time was cut instead: convert runs 0.3 ms from a start below
        every corner's steady state, the oscillator bench 50 us, and reltol
        is 3e-4, which moved a start-up time by 0.15 us in 268 us.
-     - .ci/run prints its wall and CPU time. RESULT_R16
+     - .ci/run prints its wall and CPU time. The clean-clone .ci/run took 1172 s of wall time and 127.0
+       CPU-minutes on 8 cores (239 CPU-minutes for the sign-off run before
+       the cuts), still over the 120 CPU-minute budget, which is listed as
+       open.
    * - R17
      - Convert does not settle at ss_cold.
      - minor
@@ -204,7 +222,9 @@ run in the last column.
        window. A one-off 1.5 ms run at ss_cold from that kind of start (not
        kept) still rose at 6 mV per 0.1 ms at 1.4 ms, at 1.513 V, heading
        for about 1.56 V.
-     - vout_400 measured at every corner. RESULT_R17
+     - vout_400 measured at every corner. Same run: 1.464 V at ss_cold, 1.668 V at tt and 1.667 V at
+       ff_hot, each a lower bound that still rises by 6 to 26 mV across the
+       window.
    * - R18
      - Vout falls 9 to 40 uV before the first clock edge, because the plates
        float up while the driver has too little supply to hold them.
@@ -214,7 +234,9 @@ run in the last column.
        of any ramp, and the final NMOS doubled. Even ideal gate drive leaves
        the final PMOS's off current lifting the plates by 4 to 7 mV at a
        40 mV pin, so the row stays open.
-     - startup_monotonic and startup_350_monotonic. RESULT_R18
+     - startup_monotonic and startup_350_monotonic. Same run: 7.6 uV at ss_cold, 6.3 uV at ff_hot and 1.1 uV at tt
+       (first cut 9 to 40 uV); 2.5 and 2.2 uV at 0.35 V. Both rows stay
+       open.
    * - R19
      - The pump bench drives the core's gates from ideal pulse sources.
      - minor
@@ -223,8 +245,8 @@ run in the last column.
        devices at tt and 0.40 V (23 to 31 kohm, measured on the device
        alone).
      - The pump bench of signoff/malup_core.toml: core_vout on the
-       extracted core is 1.582 V at tt, 1.232 V at ss_cold and 1.519 V at
-       ff_hot (RESULT_CORE_RUN).
+       extracted core is 1.584 V at tt, 1.364 V at ss_cold and 1.511 V at
+       ff_hot (signoff run of signoff/malup_core.toml in the clean-clone .ci/run).
 
 Cases of a second reading of the plan
 -------------------------------------
@@ -249,7 +271,10 @@ Cases of a second reading of the plan
      - The sign-off table marks vout_typical, vout_400, vout_350 and
        efficiency as measured on the layout. The extracted plate buses
        carry 314 fF each to the substrate, 78 fF per flying capacitor.
-       RESULT_S1
+       signoff's own table still labels those rows "schematic",
+       which is listed as a tool item; the README names the source.
+       Same run: vout_typical 1.668 V, vout_400 at least 1.464 V, vout_350 at
+       least 1.467 V and efficiency 52.6%, all on the extracted core.
    * - S2
      - After a dropout that empties Vout, charge left on the clock detector
        could leave the hold released, so a phase rises with Vin before the
@@ -261,6 +286,11 @@ Cases of a second reading of the plan
      - The restart bench (Vin 0.40 V to 0 V until Vout is empty, then back)
        prints vout_fall_mv, judged by restart_monotonic at every corner;
        startup_monotonic_mismatch judges the ten start-up samples; the
-       10 ms ramp is among the crossings. The first cut failed it at tt:
-       Vout rose to 15 mV before the first clock edge and fell 0.34 mV.
-       RESULT_S2
+       10 ms ramp is among the crossings. The first cut failed it at tt in
+       a one-off run: Vout rose to 15 mV before the first clock edge and
+       fell 0.34 mV.
+       Same run with the rebuilt drive: no fall at tt, 0.77 mV at
+       ss_cold (the plates float up with the returning vin before the final
+       NMOS can hold them), and no figure at ff_hot, where ngspice stops 5 ns
+       after the source starts to return. The row stays open. The 10 ms ramp
+       was started among the crossings and stopped unfinished.

@@ -7,6 +7,7 @@ busy, so these are close to the CPU seconds and no less.
 
 | Bench | Runs | Seconds at tt, nominal | Longest run (s) | Where | All runs (min) |
 |---|---|---|---|---|---|
-| convert | 6 | 570, 405, 816, 570 | 1117 | ff_hot_iload_2e-07_vdd_0.4 | 61 |
-| oscillator | 41 | 90, 81, 68, 89, 104, 83, 65 | 188 | tt_iload_2e-07_vdd_0.4_sample_7 | 63 |
-| startup | 16 | 459, 329, 655, 232 | 655 | tt_iload_1e-07_vdd_0.32 | 80 |
+| convert | 6 | 190, 138, 275, 211 | 374 | ff_hot_iload_2e-07_vdd_0.4 | 22 |
+| oscillator | 41 | 54, 40, 34, 45, 49, 38, 32 | 97 | ff_hot_iload_2e-07_vdd_0.4 | 30 |
+| restart | 3 | 185 | 201 | ss_cold_iload_1e-07_vdd_0.4 | 8 |
+| startup | 16 | 374, 278, 455, 181 | 455 | tt_iload_1e-07_vdd_0.32 | 61 |

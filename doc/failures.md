@@ -177,7 +177,9 @@ current apart from the other blocks comes from the pump bench.
 
 **The sign-off run took 239 CPU-minutes.** Convert ran 0.6 ms, the oscillator bench 0.1 ms, and the
 tolerances could not be loosened. Convert now runs 0.25 ms from a start below every corner, the
-oscillator bench 40 us with two whole periods as the least window, and reltol is 3e-4.
+oscillator bench 50 us with two whole periods as the least window, and reltol is 3e-4. A 40 us
+oscillator run failed at ss, 0 C, because the ring bias, started from initial conditions that fit
+the tt reference, still settles for about 20 us there and the ring stalls for the first 10 us.
 
 **Restart stops at ff, 70 C.** ngspice stops with a timestep too small at node vin 5 ns after the
 source starts to return from 0 V, with the tight tolerances, with reltol 1e-4 or 3e-4, with a
