@@ -81,19 +81,23 @@ def start_figures(wave, edge_start, run_length, edge_length=EDGE_LENGTH):
         raise WaveformError("the reference current never reached 90% of its final value")
     after = time >= t_ref
 
-    return {
+    figures = {
         "t_vout_us": 1e6 * (stop - edge_start),
         "vout_reached": 1.0 if len(reached) else 0.0,
         "t_ref_us": 1e6 * (t_ref - edge_start),
         "t_osc_us": 1e6 * (t_osc - edge_start),
         "vout_fall_mv": 1e3 * largest_fall(time, vout, edges, stop),
         "iout_rise_na": 1e9 * rise_current(time, vout, wave["iout"], stop),
-        "pin_min_v": float(np.min(pin[time >= edge_start + edge_length])) if time[-1] > edge_start + edge_length else 0.0,
         "iref_min_pct": 100 * float(np.min(iref[after])) / final,
         "iref_final_na": 1e9 * final,
         "missed_periods": missed,
         "vout_first_period_mv": 1e3 * float(np.interp(t_osc, time, vout)),
     }
+
+    # A slow ramp can reach the target before its edge ends, and then there is no settled pin to report.
+    if time[-1] > edge_start + edge_length:
+        figures["pin_min_v"] = float(np.min(pin[time >= edge_start + edge_length]))
+    return figures
 
 
 def measure(directory):

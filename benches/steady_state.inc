@@ -1,8 +1,8 @@
 * The pin sits below the source by the pump's input and the blocks' own draw. With
 * from_below = 1 the stages start just below the ss, 0 C step (0.785 of the pin at 200 nA), the
 * lowest of the corners, so that vout rises into its window at every corner and a figure taken
-* before it has settled errs low; otherwise they start at the tt step at 230 kHz. Plate 1 starts low and plate 2 high, the reference at its
-* operating point and the hold released.
+* before it has settled errs low; otherwise they start at the tt step at 230 kHz. Plate 1 starts
+* low and plate 2 high, the reference at its operating point and the hold released.
 .param vpin = {vdd - 20k * (5 * iload + 1.1p * 230k + 100n)}
 .param vstep = {from_below ? 0.8 * vpin - iload / (2 * 14p * 230k) : 0.99 * vpin - 0.4 * iload / (14p * 230k)}
 .ic v(vin)={vpin} v(vout)={vpin + 4 * vstep}

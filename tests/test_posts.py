@@ -6,7 +6,7 @@ import oscillator_post
 import restart_post
 import startup_post
 from signals import trapezoid
-from waveform import WaveformError
+from waveform import WaveformError, read_wrdata
 
 # CONVERT
 
@@ -276,3 +276,12 @@ def test_restart_without_a_return_fails(write_run):
 def test_restart_fails_without_its_file(tmp_path):
     with pytest.raises(WaveformError):
         restart_post.measure(str(tmp_path))
+
+
+def test_startup_on_a_ramp_longer_than_the_run_reports_no_pin(write_run):
+    # the 500 us run ends inside a 1 ms edge, so no settled pin exists and none is printed as zero
+    folder = startup_run(write_run)
+    wave = read_wrdata(f"{folder}/startup.dat", ["vin", "vout", "clk", "iout", "iref"])
+    figures = startup_post.start_figures(wave, 0.0, 1.1e-3, edge_length=1e-3)
+    assert "pin_min_v" not in figures
+    assert figures["t_vout_us"] == pytest.approx(400.0, abs=0.1)
