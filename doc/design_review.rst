@@ -25,14 +25,19 @@ not yet built says so.
        them. The non-overlap sits inside each final inverter as
        break-before-make gate drives.
      - ``make phase-gap``: pump bench at tt with the real final inverters,
-       gap 0, 25, 100 and 250 ns. Schematic core at tt, make phase-gap (doc/phase_gap.md): gap 0 gives 1.762 V, 462 nW and 0.26 pC of backflow per period, and 250 ns gives 1.701 V, 605 nW (56% efficiency) and 2.48 pC, so the dead time is kept out of the design.
+       gap 0, 25, 100 and 250 ns. Schematic core with the first cut's final inverters, gates driven through 25 kohm, at tt, make phase-gap (doc/phase_gap.md): gap 0 gives 1.760 V, 464 nW and 0.31 pC of backflow per period, and 250 ns gives 1.701 V, 604 nW (56% efficiency) and 2.47 pC, so the dead time is kept out of the design.
    * - R2
      - The pump parasitics cost 2.5 times their budget at 3% Cpar.
      - serious
      - Budget the line as 2N f (Cpar alpha Vin + Cbp Vin) with Cpar held at
        2%.
-     - convert at tt, 0 and 200 nA, prints the core's supply current apart
-       (core_na) beside the other blocks' (others_na). Schematic, sign-off run of make test, tt, 0.40 V: the core draws 1325 nA at 200 nA (1000 nA of pump input, the rest parasitic and the last of the settling charge) and 321 nA unloaded. A one-off run of the pump bench on the schematic core at tt and 230 kHz (benches/pump.sp, outside CI), settled, gives 234 nA of parasitic current against 240 nA from the formula.
+     - First cut: convert printed the core's supply current apart from the
+       other blocks', and the sign-off run of the first cut (schematic, tt,
+       0.40 V) gave 1325 nA for the core at 200 nA and 321 nA unloaded. A
+       one-off run of the pump bench on the schematic core at tt and 230 kHz
+       gave 234 nA of parasitic current against 240 nA from the formula. The
+       extracted core renumbers its devices, so convert no longer splits the
+       current; the pump bench prints the core's own input (iin_na).
    * - R3
      - At ss_cold and 0.60 V the ring runs at 86 to 90 kHz, 7 to 13% above
        its lower limit.
@@ -40,7 +45,10 @@ not yet built says so.
      - Ring centred at 230 kHz at tt and 0.40 V, timed by MOS gate
        capacitance.
      - oscillator_frequency at every corner for 0.40, 0.50 and 0.60 V.
-       Schematic, sign-off run of make test: 92.8 kHz at ss_cold, 0.60 V and 427.9 kHz at ff_hot, 0.40 V, 200 nA, 16% and 14% inside the limits. The crossing run is not done yet.
+       Clean-clone .ci/run (extracted core): 89.1 kHz at ss_cold, 0.60 V
+       and 444.4 kHz at ff_hot, 0.40 V, 200 nA, 11% inside each limit. The
+       crossing ff, 0 C, rhigh at wcs, 0.60 V gives 67.6 kHz (make
+       crossings) and is listed as open.
    * - R4
      - A 40 pF reservoir droops 60 to 140 mV per clock edge, and the
        reference and ring would see it.
@@ -49,14 +57,18 @@ not yet built says so.
        reference and ring on vlo behind an rhigh filter.
      - convert prints the pin ripple (pin_ripple_mv); the oscillator bench
        prints restorer transitions per ring period (transitions_per_period).
-       Schematic, sign-off run of make test, tt, 0.40 V, 200 nA: 21.8 mV of pin ripple, and exactly two restorer transitions per ring period at every corner and voltage run.
+       Clean-clone .ci/run (extracted core), tt, 0.40 V, 200 nA: 27.6 mV of
+       pin ripple. Two restorer transitions per ring period in 40 of the 41
+       oscillator runs; at ss_cold, 0.35 V, 200 nA the count is 5 in 3
+       periods, which is not analysed yet.
    * - R5
      - The sign-off run takes about 30 minutes on 8 cores and over 100 on 2.
      - serious
      - Steady-state benches start from .ic at the expected node voltages,
        the startup bench stops a few periods after Vout passes 0.9 V.
      - .ci/run prints the wall time of each sign-off run; each bench's CPU
-       time at tt is in the table below. A whole .ci/run took 28 to 30 minutes on 8 cores (about 200 CPU-minutes, so about 100 minutes on 2 cores), near the 30-minute aim. doc/bench_times.md lists each bench.
+       time is in doc/bench_times.md. The clean-clone .ci/run took 1108 s
+       of wall time and 120.8 CPU-minutes on 8 cores (see R16).
    * - R6
      - At start-up the pump pulls the pin to 0.22 to 0.34 V, below what a
        beta multiplier needs at ss_cold; the clock stops and Vout falls.
@@ -64,7 +76,11 @@ not yet built says so.
      - The reference, ring, restorer and drivers run at the sagged pin less
        30 mV at the same corner, and the clock never stops once started.
      - startup prints pin_min_v, iref_min_pct and missed_periods at every
-       corner, 0.35 V at 0 and 70 C, and 0.32 V. Schematic, sign-off run of make test: lowest pin 0.326 V at tt and 0.371 V at ss_cold (0.40 V), Iref never below 90% of its final value, no missed clock period at any corner. At ss_cold vout reaches only 0.78 V in 1.09 ms, an open row.
+       corner, 0.35 V at 0 and 70 C, and 0.32 V. Clean-clone .ci/run
+       (extracted core): lowest pin 0.249 V at ff_hot, 0.315 V at tt and
+       0.360 V at ss_cold (0.40 V), 0.271 V at tt, 70 C, 0.35 V; Iref never
+       below 90% of its final value after it first reaches it; no missed
+       clock period in any run, the mismatch samples included.
    * - R7
      - A clock that starts late, or a phase held high, lifts Vout
        statically, and the load pulls it down again, so the period average
@@ -74,7 +90,10 @@ not yet built says so.
        period; the load falls linearly to zero below 50 mV; the fall is
        measured from the start of the Vin edge.
      - startup prints vout_first_period_mv and vout_fall_mv at every corner
-       and at 0.35 V. Schematic, sign-off run of make test: vout stays below 0.1 mV until the first clock period at every corner, but falls by 0.009 to 0.040 mV before the first clock edge, because the plates float up while the driver has too little supply to hold them. startup_monotonic is open.
+       and at 0.35 V. Clean-clone .ci/run (extracted core): vout stays
+       below 0.08 mV until the first clock period in every run, but still
+       falls by 1.1 to 7.6 uV before the first clock edge (first cut 9 to
+       40 uV); see R18. startup_monotonic is open.
    * - R8
      - The core row at ff_hot has 30 to 60 mV of margin with 12 pF.
      - minor
@@ -209,7 +228,7 @@ run in the last column.
        The CPU time was cut instead: convert runs 0.3 ms from a start below
        every corner's steady state, the oscillator bench 50 us, and reltol
        is 3e-4, which moved a start-up time by 0.15 us in 268 us.
-     - .ci/run prints its wall and CPU time. The clean-clone .ci/run took 1172 s of wall time and 127.0
+     - .ci/run prints its wall and CPU time. The clean-clone .ci/run took 1108 s of wall time and 120.8
        CPU-minutes on 8 cores (239 CPU-minutes for the sign-off run before
        the cuts), still over the 120 CPU-minute budget, which is listed as
        open.

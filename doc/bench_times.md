@@ -7,7 +7,7 @@ busy, so these are close to the CPU seconds and no less.
 
 | Bench | Runs | Seconds at tt, nominal | Longest run (s) | Where | All runs (min) |
 |---|---|---|---|---|---|
-| convert | 6 | 190, 138, 275, 211 | 374 | ff_hot_iload_2e-07_vdd_0.4 | 22 |
-| oscillator | 41 | 54, 40, 34, 45, 49, 38, 32 | 97 | ff_hot_iload_2e-07_vdd_0.4 | 30 |
-| restart | 3 | 185 | 201 | ss_cold_iload_1e-07_vdd_0.4 | 8 |
-| startup | 16 | 374, 278, 455, 181 | 455 | tt_iload_1e-07_vdd_0.32 | 61 |
+| convert | 6 | 216, 165, 298, 209 | 407 | ff_hot_iload_2e-07_vdd_0.4 | 24 |
+| oscillator | 41 | 44, 39, 27, 36, 49, 46, 32 | 86 | ff_hot_iload_2e-07_vdd_0.4 | 27 |
+| restart | 3 | 161 | 176 | ss_cold_iload_1e-07_vdd_0.4 | 7 |
+| startup | 16 | 332, 255, 412, 193 | 412 | tt_iload_1e-07_vdd_0.32 | 57 |

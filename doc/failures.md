@@ -1,6 +1,7 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix.
+Each entry is a failure met while designing, with its cause and the fix. Its figures come from
+one-off runs on the schematic made while designing, unless the entry names another run.
 
 ## Core
 
@@ -98,7 +99,8 @@ NMOS were resized and the splitter's pass gate narrowed to 0.2 um.
 
 **Long-channel logic broke the hold.** A trial with all driver devices at L = 0.3 um let a plate rise
 to 70 mV at a 0.14 V pin, because the long NMOS's off current matched the PMOS on current there. The
-logic stayed at L = 0.13 um in the first cut. The rebuilt drive below uses L = 0.3 NMOS and holds the gate nets with NMOS followers from vin while the supply is low.
+logic stayed at L = 0.13 um in the first cut. The rebuilt drive below uses L = 0.3 NMOS and holds
+the gate nets with NMOS followers from vin while the supply is low.
 
 **Phases overlapped at ss, 0 C.** Both plates sat above half the pin for 3.5% of each period at
 0.40 V, and at 0.35 V the plates did not switch at all. At ss, 0 C and 0.3 V an L = 0.13 NMOS carries
@@ -115,8 +117,8 @@ held, so it follows any ramp and a drop to 0 V resets it.
 **Plates floated up below 0.2 V of supply.** No PMOS can slew the gate nets as fast as a 50 us ramp
 below about 0.15 V, so the plates rose by tens of millivolts and lifted vout. NMOS followers from vin,
 gated by a node that hangs from vin on a capacitor, now lift all four gate nets with vin, and the
-final NMOS doubled. The fall before the first clock edge dropped from 9 to 40 uV to 0 to 6 uV, but
-not to zero: even ideal gate drive leaves the final PMOS's off current lifting the plates by 4 to 7 mV
+final NMOS doubled. The fall before the first clock edge dropped from 9 to 40 uV to 1.1 to 7.6 uV
+(extracted core, clean-clone .ci/run), but not to zero: even ideal gate drive leaves the final PMOS's off current lifting the plates by 4 to 7 mV
 at a 40 mV pin.
 
 ## Benches
@@ -175,8 +177,9 @@ name (@n.xdut.xcore.xmp1...) for the core's own supply current, and the extracte
 its devices anew, so every convert run ended in an error. The probes are gone; the core's input
 current apart from the other blocks comes from the pump bench.
 
-**The sign-off run took 239 CPU-minutes.** Convert ran 0.6 ms, the oscillator bench 0.1 ms, and the
-tolerances could not be loosened. Convert now runs 0.25 ms from a start below every corner, the
+**The sign-off run took 239 CPU-minutes.** That was a whole signoff run of signoff/malup.toml with
+the extracted core. Convert ran 0.6 ms, the oscillator bench 0.1 ms, and the tolerances could not be
+loosened. Convert now runs 0.25 ms from a start below every corner, the
 oscillator bench 50 us with two whole periods as the least window, and reltol is 3e-4. A 40 us
 oscillator run failed at ss, 0 C, because the ring bias, started from initial conditions that fit
 the tt reference, still settles for about 20 us there and the ring stalls for the first 10 us.
