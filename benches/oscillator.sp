@@ -11,12 +11,13 @@ vmeter vout nload 0
 bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 
 * EXPECTED STEADY STATE
-* The ring's frequency follows the pin, so the macro starts near its tt steady state.
+* The ring's frequency follows the pin, so the macro starts near its tt steady state, with the
+* reference and the ring bias at their operating point.
 .param from_below = 0
 .include benches/steady_state.inc
 
 .save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.xcore.p1) v(xdut.xcore.p2)
-.tran 20n 50u 0 50n
+.tran 20n 42u 0 50n
 
 .control
 run

@@ -5,8 +5,8 @@ import numpy as np
 from waveform import (WaveformError, average, crossings, main, phase_shares, read_wrdata, require_length, span,
                       whole_periods)
 
-SETTLED = 0.3           # share of the run left for settling
-RUN_LENGTH = 50e-6      # s, as in the deck
+SETTLED = 4e-6          # s left for the pin and the ring's first period
+RUN_LENGTH = 42e-6      # s, as in the deck, so that 2 whole periods fit at 80 kHz
 LEAST_PERIODS = 2
 
 
@@ -24,7 +24,7 @@ def measure(directory):
                        ["vin", "vlo", "clk", "ring", "p1", "p2"])
     time, pin = wave["time"], wave["vin"]
     require_length(time, RUN_LENGTH)
-    begin = time[0] + SETTLED * (time[-1] - time[0])
+    begin = time[0] + SETTLED
 
     # RING PERIODS
     ring_level = 0.5 * average(time, wave["vlo"], begin, time[-1])

@@ -2,7 +2,8 @@
 * from_below = 1 the stages start just below the ss, 0 C step (0.785 of the pin at 200 nA), the
 * lowest of the corners, so that vout rises into its window at every corner and a figure taken
 * before it has settled errs low; otherwise they start at the tt step at 230 kHz. Plate 1 starts
-* low and plate 2 high, the reference at its operating point and the hold released.
+* low and plate 2 high and the hold released. The reference and the ring bias carry no initial
+* condition, so the operating point puts them where they settle at each corner and sample.
 .param vpin = {vdd - 20k * (5 * iload + 1.1p * 230k + 100n)}
 .param vstep = {from_below ? 0.8 * vpin - iload / (2 * 14p * 230k) : 0.99 * vpin - 0.4 * iload / (14p * 230k)}
 .ic v(vin)={vpin} v(vout)={vpin + 4 * vstep}
@@ -12,6 +13,4 @@
 + v(xdut.xcore.b1)={vpin + vstep} v(xdut.xcore.b2)={vpin + 2 * vstep}
 + v(xdut.xcore.b3)={vpin + 3 * vstep} v(xdut.xcore.b4)={vpin + 4 * vstep}
 + v(xdut.xcore.p1)=0 v(xdut.xcore.p2)={vpin}
-+ v(xdut.vlo)={vpin - 0.005} v(xdut.xref.pgate)={vpin - 0.165} v(xdut.xref.ngate)=0.157
-+ v(xdut.xref.nsource)=0.06 v(xdut.ibias)=0.158 v(xdut.xosc.pbias)={vpin - 0.22}
 + v(xdut.xdrv.run)={vpin} v(xdut.xdrv.idle)=0 v(xdut.xdrv.bkt)=0 v(xdut.xdrv.rst)=0
