@@ -9,7 +9,6 @@ MALUP restart after the harvester drops out
 * until Vin returns, so that vout empties in a short run and the clock detector has little
 * time to bleed.
 .param back={70u + dropout}
-.csparam back={back}
 vsrc src 0 pwl(0 {vdd} 20u {vdd} 70u 0 {back} 0 {back + 50u} {vdd})
 rsrc src vin 20k
 xdut vin vpump 0 malup
@@ -22,24 +21,21 @@ bload nload 0 i = ({iload} + {drain} * u({back} - time)) * min(1, max(v(nload), 
 .param from_below = 0
 .include benches/steady_state.inc
 
-.save v(src) v(vin) v(vout) v(xdut.clk) i(vport) @n.xdut.xosc.xndiode.nsg13_lv_nmos[ids]
+* END OF RUN
+* The run must not stop and resume, because resume writes the .ic above back into the solution
+* that Newton starts from. This timer counts microseconds once vout is back above 0.9 V after the
+* return, and a single stop ends the run 15 us later.
+btimer 0 timer i = 1u * u(time - {back}) * u(v(vout) - 0.9)
+ctimer timer 0 1p
+rtimer timer 0 1T
+.ic v(timer)=0
+
+.save v(timer) v(src) v(vin) v(vout) v(xdut.clk) i(vport) @n.xdut.xosc.xndiode.nsg13_lv_nmos[ids]
 .tran 20n {back + 1.1m} 0 50n
 
 .control
-* run through the dropout, then stop 15 us after vout passes 0.9 V again
-stop when time > $&back
+stop when v(timer) > 15
 run
-delete all
-stop when v(vout) > 0.9
-resume
-let last = length(time) - 1
-let crossed = time[last]
-if v(vout)[last] > 0.9
-  delete all
-  let finish = crossed + 15e-6
-  stop when time > $&finish
-  resume
-end
 let source = v(src)
 let clk = v(xdut.clk)
 let iout = i(vport)

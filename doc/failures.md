@@ -156,13 +156,23 @@ instead, and the ring's timing capacitors grew from 1.3 to 1.4 um wide, which gi
 ss, 0 C, 0.60 V and 427.9 kHz at ff, 70 C, 0.40 V.
 
 **Tight tolerances still needed.** The sign-off options abstol=1e-13 and chgtol=1e-17 were meant to
-go. Without them the oscillator bench at ff, 70 C, 0.60 V still stops with a 6e-20 s step at node vin
-within 2 us, with the new drive too. The stop needs the drive attached: ref and osc alone run, and
-the drive on an ideal fixed supply runs. Replacing the reservoir and filter MOS capacitors, the
-detector MIM capacitors or every rhigh by ideal elements, more wire load on the regenerative nodes,
-or giving each block its own copy of vin did not cure it, and the step collapses in one go, which
-points to Newton failing rather than to truncation error. chgtol of 5e-16 or below carries the run
-through, at about the cost of the present options, so they stay.
+go. Without them the oscillator bench at ff, 70 C, 0.60 V and convert at tt stop with a 6e-20 s step
+at node vin. No device is at fault, and vin is named only because it is the first node of a vector
+that has turned to NaN. A Newton solve fails across an edge of the ring's restorer, whose output
+swings across the Schmitt's threshold from one iteration to the next and then jumps to -5 V; clk
+follows at 50 V, and since PSP 103 has no limiting and ngspice allows 100 iterations in transient,
+the vector grows to 1e8 V and the model returns NaN. ngspice then cuts the step eight times from
+that NaN vector instead of the last accepted solution, so one failed solve ends the run. The
+reference and ring alone fail the same way at restorer edges, but their vector stays within 0.75 V
+and the retry succeeds; the drive's gates on clk carry the runaway further. Which runs stop is
+chance: swapping two netlist lines or moving the source by 0.1 mV turns a stop into a clean run.
+With the default abstol (1e-12 A) and chgtol (1e-14 C) the truncation-error floors are 1e-12 A and
+6e-11 A at a 50 ns step, far above the nanoampere currents here, so the step stays at its maximum
+into every edge. The tight options bring both floors near 1e-13 A, the step shrinks before each
+edge and no solve fails. They stay, and the earlier reading (regenerative stages switching in
+picoseconds) was wrong; the 2 fF wire loads remain as routing estimates only. abstol=1e-13 with
+chgtol=3e-17 ran the four ff, 70 C oscillator points 12 to 21% faster, saves nothing on convert and
+has no proven margin, so it is not used.
 
 **Layout checks: grid and enclosure.** The first drawn core failed DRC where the Metal2 source bars
 ended 15 nm past the outer Via1 (M2.c1) and where the gate poly bar left 20 nm around a contact of
@@ -184,10 +194,24 @@ oscillator bench 50 us with two whole periods as the least window, and reltol is
 oscillator run failed at ss, 0 C, because the ring bias, started from initial conditions that fit
 the tt reference, still settles for about 20 us there and the ring stalls for the first 10 us.
 
-**Restart stops at ff, 70 C.** ngspice stops with a timestep too small at node vin 5 ns after the
-source starts to return from 0 V, with the tight tolerances, with reltol 1e-4 or 3e-4, with a
-different dropout length and with a knee in the source's edge. The row stays open.
+**Restart stops at ff, 70 C.** ngspice stopped with a timestep too small at node vin 5 ns after the
+source started to return from 0 V, with every tolerance and source edge tried. The restart deck
+stopped at the return and resumed, and resume writes the deck's .ic (the settled state before the
+dropout: vout 1.85 V, the stages, run high, idle and rst low) back into the vector that Newton
+starts from, while the circuit sits at a pin of 0.2 mV. Newton diverges from there as above. An
+eight-device latch shows the same jump at resume whenever its deck has .ic or .nodeset. The deck
+now runs once and a timer node in the bench ends the run 15 us after vout is back above 0.9 V. The
+ff, 70 C restart then runs through and meets its row (one-off restart run, extracted core).
 
 **Ring at 67.6 kHz at ff, 0 C with rhigh at wcs.** The crossing run at 0.60 V put the ring below its
 80 kHz limit, slower than ss_cold at the same voltage (89 kHz). The cause is not analysed yet, and
 the case is listed as open.
+
+**The oscillator bench read an unsettled ring at ss, 0 C.** The settled benches forced the reference
+and the ring bias to the first cut's tt node voltages (ngate 0.157 V) during the operating point. At
+ss, 0 C the reference settles near 0.176 V, so the first two ring periods ran 57% and 8% long and
+the 0.60 V unloaded figure read 89.1 kHz where the settled ring gives 93.3 kHz. Those nodes now
+carry no initial condition, so the operating point puts the reference where it settles at each
+corner and sample, and the ring's periods agree from the first one (one-off oscillator runs at
+ss_cold, 0.60 V, unloaded, schematic ref, osc and drive with the extracted core). The bench now runs
+42 us with a fixed 4 us settle instead of 50 us with 15 us.
