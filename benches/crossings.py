@@ -39,14 +39,32 @@ def table(folder):
         return [line.rstrip("\n") for line in handle if line.strip()]
 
 
-def run(name, config, bench, arguments):
+def run(name, config, bench, arguments, reuse=False):
     folder = os.path.join(OUT, name)
     command = ["signoff", "sim", "-j", CORES, "--out", folder, config, bench] + arguments
+    if reuse and table(folder) is not None:
+        return " ".join(command[:2] + command[6:]), None, table(folder)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     return " ".join(command[:2] + command[6:]), result, table(folder)
 
 
-def main(selected=None):
+def sections(path):
+    """The record's tables by heading, so that a partial rerun keeps the others."""
+    kept, heading = {}, None
+    if os.path.isfile(path):
+        with open(path) as handle:
+            for line in handle:
+                line = line.rstrip("\n")
+                if line.startswith("## "):
+                    heading = line
+                    kept[heading] = []
+                elif heading:
+                    kept[heading].append(line)
+    return kept
+
+
+def main(selected=None, reuse=False):
+    earlier = sections(RECORD) if selected else {}
     lines = [
         "# Crossings",
         "",
@@ -56,13 +74,23 @@ def main(selected=None):
         "three: ss at 70 C with the passives at bcs (ss_hot) and ff at 0 C with the passives at wcs",
         "(ff_cold), at Vin 0.35 and 0.60 V. The mismatch runs at the two ends of the frequency band and",
         "a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` printed.",
+        "The ramp's times count from the start of the 10 ms ramp, so only its monotonic rows apply.",
+        "A run named on the command line is made again and the other tables are kept from the last",
+        "record; with --reuse a run whose folder already holds a table is read, not run.",
     ]
     failed = []
     for name, about, config, bench, arguments in RUNS:
+        heading = f"## {about}"
         if selected and name not in selected:
+            if heading in earlier:
+                lines += ["", heading] + earlier[heading]
+                while lines[-1] == "":
+                    lines.pop()
             continue
-        command, result, rows = run(name, config, bench, arguments)
-        lines += ["", f"## {about}", "", f"`{command}`", ""]
+        command, result, rows = run(name, config, bench, arguments, reuse)
+        lines += ["", heading, "", f"`{command}`", ""]
+        if result is None:
+            lines += [f"Read from the earlier run in build/crossings/{name}.", ""]
         if rows is None:
             failed.append(name)
             tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
@@ -76,4 +104,5 @@ def main(selected=None):
 
 
 if __name__ == "__main__":
-    record.main(lambda: main(sys.argv[1:]), OSError, RuntimeError)
+    names = [argument for argument in sys.argv[1:] if argument != "--reuse"]
+    record.main(lambda: main(names, "--reuse" in sys.argv[1:]), OSError, RuntimeError)

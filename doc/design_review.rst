@@ -220,14 +220,17 @@ run in the last column.
      - The sign-off tolerances (abstol=1e-13, chgtol=1e-17) cost about 2.5
        times the CPU time.
      - serious
-     - Not mended. Without the tight tolerances the oscillator bench at
-       ff_hot, 0.60 V still stops within 2 us, with the new drive too. The
-       stop needs the drive attached (ref and osc alone run, and so does the
-       drive on an ideal fixed supply), and ideal replacements of the MOS
-       capacitors, the MIM capacitors or the rhigh resistors did not cure it.
-       The CPU time was cut instead: convert runs 0.3 ms from a start below
-       every corner's steady state, the oscillator bench 50 us, and reltol
-       is 3e-4, which moved a start-up time by 0.15 us in 268 us.
+     - The device was not at fault. A Newton solve fails across a
+       restorer edge, PSP has no limiting, and within ngspice's 100
+       iterations the vector runs to NaN; ngspice then cuts the step from
+       that NaN vector, so one failure ends the run. The default abstol and
+       chgtol put the step-control floors at 1e-12 and 6e-11 A, far above
+       the nanoampere currents, so the step never shrinks before an edge.
+       The tight options bring both floors near 1e-13 A and stay; a looser
+       chgtol (3e-17) saved nothing on convert. The CPU time was cut
+       instead: convert runs 0.25 ms from a start below every corner's
+       steady state, the oscillator bench 42 us from the reference's own
+       operating point, and reltol is 3e-4.
      - .ci/run prints its wall and CPU time. The clean-clone .ci/run took 1108 s of wall time and 120.8
        CPU-minutes on 8 cores (239 CPU-minutes for the sign-off run before
        the cuts), still over the 120 CPU-minute budget, which is listed as
@@ -308,8 +311,12 @@ Cases of a second reading of the plan
        10 ms ramp is among the crossings. The first cut failed it at tt in
        a one-off run: Vout rose to 15 mV before the first clock edge and
        fell 0.34 mV.
-       Same run with the rebuilt drive: no fall at tt, 0.77 mV at
-       ss_cold (the plates float up with the returning vin before the final
-       NMOS can hold them), and no figure at ff_hot, where ngspice stops 5 ns
-       after the source starts to return. The row stays open. The 10 ms ramp
-       was started among the crossings and stopped unfinished.
+       The ff_hot stop came from the deck: it stopped at the return and
+       resumed, and resume wrote the .ic back into Newton's start. The deck
+       now runs once and a bench timer ends it. One-off restart runs
+       (schematic ref, osc and drive, extracted core): no fall at tt and
+       ff_hot, 0.76 mV at ss_cold, where the plates float up with the
+       returning vin before the final NMOS can hold them; that row stays
+       open. The 10 ms ramp at tt (one-off ``signoff sim`` of the ramp's
+       crossing point) shows no fall, and Vout passes 0.9 V 7.96 ms after
+       the ramp starts.

@@ -6,6 +6,9 @@ shortest bench runs at the corners that the specification's ranges allow beyond 
 three: ss at 70 C with the passives at bcs (ss_hot) and ff at 0 C with the passives at wcs
 (ff_cold), at Vin 0.35 and 0.60 V. The mismatch runs at the two ends of the frequency band and
 a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` printed.
+The ramp's times count from the start of the 10 ms ramp, so only its monotonic rows apply.
+A run named on the command line is made again and the other tables are kept from the last
+record; with --reuse a run whose folder already holds a table is read, not run.
 
 ## ref, oscillator and drive at the crossing corners, Vin 0.35 and 0.60 V
 
@@ -68,16 +71,18 @@ a start-up on a 10 ms Vin ramp follow. Each table is the one that `signoff sim` 
 
 ## start-up at tt with a 10 ms Vin ramp to 0.40 V, 100 nA
 
-`signoff sim signoff/malup.toml startup --corner tt --samples 0 --at vdd=0.4 --at iload=1e-7 --at edge=10e-3 --at runtime=12e-3`
+`signoff sim signoff/malup.toml startup --corner tt --samples 0 --at vdd=0.4 --at iload=1e-7 --at temp=27 --at edge=10e-3 --at runtime=12e-3`
+
+Read from the earlier run in build/crossings/ramp_10ms.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| time from the start of the 50 us Vin edge until Vout reaches 0.9 V, 100 nA load | at most 1000 |  | us |  |  |  | not measured |
-| time until the reference current reaches 90% of its final value | at most 1000 |  | us |  |  |  | not measured |
-| time until the pump clock completes its first full-swing period | at most 1000 |  | us |  |  |  | not measured |
-| largest fall between clock-period averages of Vout from the start of the Vin edge until Vout reaches 0.9 V | at most 0 |  | mV |  |  |  | not measured |
-| start-up from Vin 0.35 V, typical process at 0 and 70 C | at most 1000 |  | us |  |  |  | not measured |
-| startup_350_reference | at most 1000 |  | us |  |  |  | not measured |
-| startup_350_oscillator | at most 1000 |  | us |  |  |  | not measured |
-| startup_350_monotonic | at most 0 |  | mV |  |  |  | not measured |
-| stretch goal: start-up from Vin 0.32 V at typical | at most 1000 |  | us |  |  |  | not measured (stretch) |
+| time from the start of the 50 us Vin edge until Vout reaches 0.9 V, 100 nA load | at most 1000 | 7964.6 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 7964.6 | 7964.6 | missed on the schematic |
+| time until the reference current reaches 90% of its final value | at most 1000 | 6546.5 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 6546.5 | 6546.5 | missed on the schematic |
+| time until the pump clock completes its first full-swing period | at most 1000 | 2443 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 2443 | 2443 | missed on the schematic |
+| largest fall between clock-period averages of Vout from the start of the Vin edge until Vout reaches 0.9 V | at most 0 | 0 | mV | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 0 | 0 | met on the schematic |
+| start-up from Vin 0.35 V, typical process at 0 and 70 C | at most 1000 | 7964.6 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 7964.6 | 7964.6 | missed on the schematic |
+| startup_350_reference | at most 1000 | 6546.5 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 6546.5 | 6546.5 | missed on the schematic |
+| startup_350_oscillator | at most 1000 | 2443 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 2443 | 2443 | missed on the schematic |
+| startup_350_monotonic | at most 0 | 0 | mV | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 0 | 0 | met on the schematic |
+| stretch goal: start-up from Vin 0.32 V at typical | at most 1000 | 7964.6 | us | tt edge=0.01 iload=1e-07 runtime=0.012 temp=27.0 vdd=0.4 | 7964.6 | 7964.6 | missed on the schematic (stretch) |
