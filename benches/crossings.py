@@ -42,10 +42,12 @@ def table(folder):
 def run(name, config, bench, arguments, reuse=False):
     folder = os.path.join(OUT, name)
     command = ["signoff", "sim", "-j", CORES, "--out", folder, config, bench] + arguments
-    if reuse and table(folder) is not None:
-        return " ".join(command[:2] + command[6:]), None, table(folder)
+    shown = " ".join(command[:2] + command[6:])
+    earlier = table(folder) if reuse else None
+    if earlier is not None:
+        return shown, None, earlier
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return " ".join(command[:2] + command[6:]), result, table(folder)
+    return shown, result, table(folder)
 
 
 def sections(path):
