@@ -231,10 +231,12 @@ run in the last column.
        instead: convert runs 0.25 ms from a start below every corner's
        steady state, the oscillator bench 42 us from the reference's own
        operating point, and reltol is 3e-4.
-     - .ci/run prints its wall and CPU time. The clean-clone .ci/run took 1108 s of wall time and 120.8
-       CPU-minutes on 8 cores (239 CPU-minutes for the sign-off run before
-       the cuts), still over the 120 CPU-minute budget, which is listed as
-       open.
+     - .ci/run prints its wall and CPU time. The clean-clone .ci/run with
+       the 42 us oscillator bench and the single-run restart deck took
+       1193 s of wall time and 114.1 CPU-minutes on 8 cores, inside the
+       120 CPU-minute budget (120.8 before those cuts, 239 CPU-minutes for
+       the sign-off run before the first cuts). The tolerances stay, so the
+       finding is closed by its budget, not by its first fix.
    * - R17
      - Convert does not settle at ss_cold.
      - minor

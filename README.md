@@ -59,8 +59,10 @@ runs at 218.5 kHz; the share of the period with both plates below half the pin (
 stays under 1.4% except at ss_cold with 0.35 V, where the final PMOS's own rise gives 3.2%. During
 start-up the pump delivers 253 nA at ss_cold and 542 nA at tt while Vout climbs from 0.3 to
 0.6 V. The drawn core covers 103,729 um2 (doc/core_layout.png, made by `make core-picture`). The
-whole .ci/run took 1108 s of wall time and 120.8 CPU-minutes on 8 cores, over the 120 CPU-minute
-budget; doc/bench_times.md lists every bench. The rows that still miss, and every part not built
+whole .ci/run on a clean clone (the commit before the crossing record's partial rerun) took 1193 s of
+wall time and 114.1 CPU-minutes on 8 cores, inside the 120 CPU-minute budget; the figures above are
+from the run before it (1108 s, 120.8 CPU-minutes) and doc/bench_times.md lists every bench of that
+run. The rows that still miss, and every part not built
 yet, are listed in signoff/pending with their figures; `make test` prints that list.
 
 ## Set-up and use
