@@ -207,15 +207,20 @@ run in the last column.
        40 to 50 um2 at the first cut's W/L. The timing capacitance was
        re-centred between ss_cold at 0.60 V and ff_hot at 0.40 V. The larger
        reference needed a new start-up detector, which compares two copies of
-       the unit NMOS across the resistor drop.
+       the unit NMOS across the resistor drop. The crossing ff, 0 C with the
+       passives at wcs then ran at 67.6 kHz at 0.60 V, because the period
+       goes as vlo over a current that does not rise with vlo. The ring now
+       has 9 fF MIM timing capacitors, stronger stage inverters, and an
+       eighth of the current of a 9.5 Mohm rhigh chain from vlo added beside
+       each NMOS starve device, so its current rises with vlo.
      - The frequency sigma over the mismatch samples is in the README.
        ``make crossings`` runs ten samples at ss_cold, 0.60 V and at ff_hot,
-       0.40 V. Same run: sigma 2.1% at 0.40 V, 200 nA (205.6 to 219.7 kHz)
-       and 2.9% at 0.60 V, unloaded (108.1 to 120.6 kHz); every corner
-       89.1 to 444.4 kHz. ``make crossings`` (doc/crossings.md): ss_cold
-       0.60 V gives 83.7 to 91.4 kHz and ff_hot 0.40 V 420.8 to 454.6 kHz
-       over the ten samples. The crossing ff, 0 C with the passives at wcs
-       misses at 0.60 V (67.6 kHz) and is listed as open.
+       0.40 V, and the oscillator bench at ss, 70 C and ff, 0 C
+       (doc/crossings.md, schematic ref, osc and drive, extracted core):
+       ss_cold 0.60 V gives 123.4 to 128.7 kHz and ff_hot 0.40 V 395.6 to
+       418.4 kHz over the ten samples (sigma 1.6% and 1.8%), and the
+       crossing corners 95.3 to 380.7 kHz, 95.3 kHz at ff, 0 C, 0.60 V,
+       unloaded.
    * - R16
      - The sign-off tolerances (abstol=1e-13, chgtol=1e-17) cost about 2.5
        times the CPU time.
@@ -320,5 +325,5 @@ Cases of a second reading of the plan
        ff_hot, 0.76 mV at ss_cold, where the plates float up with the
        returning vin before the final NMOS can hold them; that row stays
        open. The 10 ms ramp at tt (one-off ``signoff sim`` of the ramp's
-       crossing point) shows no fall, and Vout passes 0.9 V 7.96 ms after
+       crossing point) shows no fall, and Vout passes 0.9 V 7.97 ms after
        the ramp starts.

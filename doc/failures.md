@@ -84,6 +84,26 @@ The resistor-drop comparison replaced it.
 large W/L, leaked about Iref once the loop ran. A PMOS starter whose gate is pulled to vlo when the
 loop runs leaves at most 0.36 nA.
 
+**Ring at 67.6 kHz at ff, 0 C with rhigh at wcs.** The crossing run at 0.60 V put the ring below its
+80 kHz limit, slower than ss_cold at the same voltage (89 kHz). The period goes as vlo over the
+stage current, and the reference's current does not rise with vlo, so the ring is slowest at the
+top of the input range. At ff the stages' PMOS and NMOS fought the starve devices over a wider swing,
+and the NMOS gate timing capacitors grew from about 6 to 32 fF over that swing. The timing
+capacitors are now 9 fF MIM, the stage inverters are stronger (4u/0.3u and 1.2u/0.5u), and an
+eighth of the current of a 9.5 Mohm rhigh chain from vlo into a diode is added beside each NMOS
+starve device, so the ring current rises with vlo. One-off oscillator runs (schematic ref, osc and
+drive, extracted core): 95.3 kHz unloaded and 98.0 kHz at 200 nA at ff, 0 C, 0.60 V, and 113.3 to
+406.4 kHz over the sign-off corners at 0.40 to 0.60 V. The cost is 313.6 nW unloaded and 51.0%
+efficiency at tt, 0.40 V (293 nW and 52.6% before).
+
+**Tracking copies took the whole chain current.** The first rebuild gave each starve device a copy
+of the full 8u/21u tracking diode, so each took the chain's 31 nA against an Iref of 6.5 nA and
+the ring ran at 424 kHz at ff, 0 C, 0.60 V. Each copy is now one 1u/21u finger of the diode.
+
+**Wider bias diode ran the ring fast at ff, 70 C.** With the tracking share added, the first cut's
+bias diode and starve size (5u/10u) gave 480 kHz at ff, 70 C, 0.40 V, 200 nA, too close to the
+500 kHz limit for the mismatch spread. At 2.5u/20u, the same 50 um2, the ring gives 406 kHz there.
+
 ## Driver
 
 **Clock detector too weak at 0.26 V.** Minimum-size switches could not fill the charge bucket within
@@ -203,10 +223,6 @@ eight-device latch shows the same jump at resume whenever its deck has .ic or .n
 now runs once and a timer node in the bench ends the run 15 us after vout is back above 0.9 V. The
 ff, 70 C restart then runs through and meets its row (one-off restart run, extracted core).
 
-**Ring at 67.6 kHz at ff, 0 C with rhigh at wcs.** The crossing run at 0.60 V put the ring below its
-80 kHz limit, slower than ss_cold at the same voltage (89 kHz). The cause is not analysed yet, and
-the case is listed as open.
-
 **The oscillator bench read an unsettled ring at ss, 0 C.** The settled benches forced the reference
 and the ring bias to the first cut's tt node voltages (ngate 0.157 V) during the operating point. At
 ss, 0 C the reference settles near 0.176 V, so the first two ring periods ran 57% and 8% long and
@@ -215,3 +231,11 @@ carry no initial condition, so the operating point puts the reference where it s
 corner and sample, and the ring's periods agree from the first one (one-off oscillator runs at
 ss_cold, 0.60 V, unloaded, schematic ref, osc and drive with the extracted core). The bench now runs
 42 us with a fixed 4 us settle instead of 50 us with 15 us.
+
+**Ring stopped the solver from its balance point.** With the reference and ring bias left to the
+operating point, the ring also sat at its DC balance, and at ff, 70 C, 0.60 V, 200 nA two of three
+slightly moved starts stopped with a timestep too small at 0.7 to 0.9 us as the ring first left
+that balance. The settled benches now start the ring alternately low and high with its one edge at
+stage 1, and those starts run through. The count of 5 restorer transitions in 3 ring periods at
+ss, 0 C, 0.35 V came from the same start: the window opened on the first swing out of the balance.
+From the alternating start the count is 2 per period there (one-off oscillator run, 200 nA).
