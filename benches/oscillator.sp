@@ -16,15 +16,15 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 .param from_below = 0
 .include benches/steady_state.inc
 
-.save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.xcore.p1) v(xdut.xcore.p2)
+.save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.p1) v(xdut.p2)
 .tran 20n 42u 0 50n
 
 .control
 run
 let vlo = v(xdut.vlo)
 let clk = v(xdut.clk)
-let p1 = v(xdut.xcore.p1)
-let p2 = v(xdut.xcore.p2)
+let p1 = v(xdut.p1)
+let p2 = v(xdut.p2)
 let ring = v(xdut.xosc.ring5)
 set wr_singlescale
 set wr_vecnames

@@ -6,7 +6,7 @@
 * SUPPLY AND LOAD
 vsrc src 0 {vdd}
 rsrc src vin 20k
-xcore vin phi1_pg phi1_ng phi2_pg phi2_ng vpump 0 malup_core
+xcore vin phi1_pg phi1_ng phi2_pg phi2_ng vpump 0 p1 p2 malup_core
 vport vpump vout 0
 cout vout 0 100p
 vload vout vsink 0

@@ -15,7 +15,7 @@
 + v(xdut.xcore.a3)={vpin + 2 * vstep} v(xdut.xcore.a4)={vpin + 3 * vstep}
 + v(xdut.xcore.b1)={vpin + vstep} v(xdut.xcore.b2)={vpin + 2 * vstep}
 + v(xdut.xcore.b3)={vpin + 3 * vstep} v(xdut.xcore.b4)={vpin + 4 * vstep}
-+ v(xdut.xcore.p1)=0 v(xdut.xcore.p2)={vpin}
++ v(xdut.p1)=0 v(xdut.p2)={vpin}
 + v(xdut.xdrv.run)={vpin} v(xdut.xdrv.idle)=0 v(xdut.xdrv.bkt)=0 v(xdut.xdrv.rst)=0
 + v(xdut.xosc.ring1)=0 v(xdut.xosc.ring2)={vpin} v(xdut.xosc.ring3)=0
 + v(xdut.xosc.ring4)={vpin} v(xdut.xosc.ring5)={vpin}

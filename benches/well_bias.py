@@ -168,7 +168,7 @@ START_DECK = """
 .param iload=100n fclk={fclk} period={{1/fclk}} edge=20n bbm=15n release=50u rdrv=25k
 vsrc src 0 pwl(0 0 50u {{vdd}})
 rsrc src vin 20k
-xcore vin phi1_pg phi1_ng phi2_pg phi2_ng vout sub malup_core
+xcore vin phi1_pg phi1_ng phi2_pg phi2_ng vout sub p1 p2 malup_core
 vsub sub 0 0
 cout vout 0 100p
 bload vout 0 i={{iload}}*min(1, max(v(vout), 0)/50m)

@@ -2,8 +2,8 @@
 
 xref vin vlo ibias vss malup_ref
 xosc vlo vin ibias clk vss malup_osc
-xdrv vin clk phi1_pg phi1_ng phi2_pg phi2_ng vss malup_drv
-xcore vin phi1_pg phi1_ng phi2_pg phi2_ng vout vss malup_core
+xdrv vin clk phi1_pg phi1_ng phi2_pg phi2_ng p1 p2 vss malup_drv
+xcore vin phi1_pg phi1_ng phi2_pg phi2_ng vout vss p1 p2 malup_core
 
 * WIRE LOADS BETWEEN BLOCKS
 xwvlo vlo vss cparasitic c=20f       ; 100 um of Metal2 from ref to ring

@@ -1,4 +1,6 @@
-.subckt malup_core vin phi1_pg phi1_ng phi2_pg phi2_ng vout vss
+.subckt malup_core vin phi1_pg phi1_ng phi2_pg phi2_ng vout vss p1 p2
+
+* The plates are ports so that the drive can clamp them to vss while it holds the pump at rest.
 
 * FINAL INVERTERS
 xmp1 p1 phi1_pg vin vin sg13_lv_pmos w=76u l=0.3u ng=16   ; twice the first cut's current at ss and 0 C for the same off current, since L=0.3 gives 26% more per um there and leaks 40% less

@@ -1,4 +1,4 @@
-.subckt malup_drv vin clk phi1_pg phi1_ng phi2_pg phi2_ng vss
+.subckt malup_drv vin clk phi1_pg phi1_ng phi2_pg phi2_ng p1 p2 vss
 
 * At ss and 0 C, 0.3 V, an L = 0.13 NMOS carries 1.3 nA/um against 100 nA/um at L = 0.5, and a
 * PMOS at L = 0.2 about 3 nA/um, so the logic NMOS are L = 0.3, the PMOS L = 0.2, and no PMOS sits
@@ -100,6 +100,22 @@ xrstu2 u2 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; u2 low
 xrstc1 c1 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; c1 low, so xpg1pa pulls phi1_pg up
 xrstc2 c2 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; c2 low
 
+* PLATE CLAMPS
+* Below about 0.1 V of vin the final PMOS's off current lifts the plates against the final NMOS
+* even with ideal gate drive, and they later fall and pull vout down, so two NMOS hold the plates
+* at vss while held. At the gate drive they get at rest, 20 to 50 mV, any NMOS leaks nearly as much
+* with its gate at vss, so their gate net clamp hangs from vin like rst and is pumped below vss
+* from plate 1 once the pump runs.
+xcclamp clamp vin cap_cmim w=60u l=60u                             ; 5.4 pF to vin, three times the clamps' gate load
+xleakc clamp vin vin vin sg13_lv_pmos w=0.15u l=0.13u              ; keeps clamp at vin while held
+xclampp1 p1 clamp vss vss sg13_lv_nmos w=96u l=1u ng=2             ; 48 um fingers carry twice the subthreshold current per um of 12 um ones
+xclampp2 p2 clamp vss vss sg13_lv_nmos w=96u l=1u ng=2             ; same as xclampp1
+xclampon clamp run clamp_mid vss sg13_lv_nmos w=1u l=0.3u          ; joins clamp to its release foot and the pump once run is high
+xclampfoot clamp_mid clamp vss vss sg13_lv_nmos w=2u l=0.5u        ; releases clamp to vss, and turns itself off as clamp reaches vss
+xckick kick p1 cap_cmim w=45u l=45u                                ; 3 pF, a third of the clamp net
+xkickfloor kick kick vss vss sg13_lv_nmos w=2u l=0.5u              ; lets kick rise no further than vss
+xkickpass clamp_mid clamp_mid kick vss sg13_lv_nmos w=2u l=0.5u    ; passes charge from clamp only while kick is lower
+
 * WIRE LOADS
 * Local routing of about 10 um on each inner node. Without it the regenerative stages switch
 * in picoseconds and the solver stops with 'timestep too small'.
@@ -124,5 +140,8 @@ xwrun run vss cparasitic c=2f
 xwsch_p sch_p vss cparasitic c=2f
 xwsch_n sch_n vss cparasitic c=2f
 xwrst rst vss cparasitic c=2f
+xwclamp clamp vss cparasitic c=5f                                ; runs to both plate clamps
+xwclamp_mid clamp_mid vss cparasitic c=2f
+xwkick kick vss cparasitic c=2f
 
 .ends malup_drv

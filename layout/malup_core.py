@@ -326,6 +326,7 @@ for phase, frame in (("phi1", UP), ("phi2", DOWN)):
     sign = 1 if frame is UP else -1
     port(phase + "_ng", "m3", LEFT_EDGE + 0.3, sign * (GATE_EDGE + 1.3))
     port(phase + "_pg", "m3", LEFT_EDGE + 0.3, sign * (GATE_EDGE + 2.1))
+    port("p" + phase[-1], "m5", x_plate, sign * (MIM_Y - 0.6))
 
 os.makedirs("build/gds", exist_ok=True)
 layout.write("build/gds/malup_core.gds")
