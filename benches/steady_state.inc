@@ -6,7 +6,8 @@
 * condition, so the operating point puts them where they settle at each corner and sample. The
 * ring starts alternately low and high with its one edge at stage 1: left to the operating point
 * it sits at its DC balance, and the first swing out of that balance stopped ngspice with a
-* timestep too small at ff, 70 C, 0.60 V in two of three slightly moved starts.
+* timestep too small at ff, 70 C, 0.60 V in two of three slightly moved starts. The plate clamps'
+* gate starts at vss, above the level that the plate pump takes it to, so their leak errs high.
 .param vpin = {vdd - 20k * (5 * iload + 1.1p * 230k + 100n)}
 .param vstep = {from_below ? 0.8 * vpin - iload / (2 * 14p * 230k) : 0.99 * vpin - 0.4 * iload / (14p * 230k)}
 .ic v(vin)={vpin} v(vout)={vpin + 4 * vstep}
@@ -17,5 +18,6 @@
 + v(xdut.xcore.b3)={vpin + 3 * vstep} v(xdut.xcore.b4)={vpin + 4 * vstep}
 + v(xdut.p1)=0 v(xdut.p2)={vpin}
 + v(xdut.xdrv.run)={vpin} v(xdut.xdrv.idle)=0 v(xdut.xdrv.bkt)=0 v(xdut.xdrv.rst)=0
++ v(xdut.xdrv.clamp)=0
 + v(xdut.xosc.ring1)=0 v(xdut.xosc.ring2)={vpin} v(xdut.xosc.ring3)=0
 + v(xdut.xosc.ring4)={vpin} v(xdut.xosc.ring5)={vpin}
