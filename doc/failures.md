@@ -138,8 +138,44 @@ held, so it follows any ramp and a drop to 0 V resets it.
 below about 0.15 V, so the plates rose by tens of millivolts and lifted vout. NMOS followers from vin,
 gated by a node that hangs from vin on a capacitor, now lift all four gate nets with vin, and the
 final NMOS doubled. The fall before the first clock edge dropped from 9 to 40 uV to 1.1 to 7.6 uV
-(extracted core, clean-clone .ci/run), but not to zero: even ideal gate drive leaves the final PMOS's off current lifting the plates by 4 to 7 mV
-at a 40 mV pin.
+(extracted core, clean-clone .ci/run), but not to zero. At ss, 0 C the plates still rose with vin
+to 13 mV, a4 and b4 followed, and when the gate nets reached vin 26 to 32 us into the ramp the
+plates fell to vss and pulled vout from +7.8 to -2.2 uV through the flying capacitors. Ideal gate
+drive still leaves 3.3 uV there, so no drive change alone can meet the row.
+
+**Wider followers fell short and leaked.** Followers of 24u on the NMOS gate nets and a 600 fF rst
+capacitor cut the fall to 4.1 uV at ss, 0 C and 1.6 uV at tt, 0 C, 0.35 V, but their off current
+while running cost 1.5 points of efficiency at ff, 70 C, 0.40 V, 200 nA. Not kept.
+
+**Plate clamps gated by rst leaked while running.** NMOS clamps of 144u/1u from each plate to vss,
+gated by rst, met every start-up point, but at ff, 70 C, 0.40 V, 200 nA the efficiency fell from
+38.4 to 26.0%. At rest the clamp's gate sits only 20 to 50 mV above vss, where its current is
+barely above its off current, so strength at rest and leak while running scale together. Two in
+series, a longer L or wider fingers improve that ratio by 1.0 to 1.25 times, against the 4.5 times
+that ff, 70 C needs. The clamps' gate net now hangs from vin on its own 5.4 pF and, once the pump
+runs, is pumped below vss from plate 1 through a 3 pF capacitor and two NMOS diodes. At ff, 70 C
+a gate at -0.15 V leaks 60 times less than at vss. Every start-up point then meets the row (one-off
+start-up runs on the extracted core at ss, 0 C, ff, 70 C and tt at 0.40 V, and tt at 0 and 70 C
+at 0.35 V), for 1 point of efficiency at ff, 70 C, 0.40 V, 200 nA (37.4%) and 2 at tt (50.5%).
+
+**Clamp release slowed start-up at ss, 0 C.** With a 1 pF pump capacitor the start at ss, 0 C took
+1039 us. After the release the foot that pulls the clamp net to vss, gated by that net, stalled it
+at 0.17 to 0.26 V, and the clamps held the plates at tens of millivolts for about 100 us, so the
+plate pump could not take over. With a 3 pF pump capacitor and 2u diodes it took 997.5 us, and with
+the foot widened from 2u to one 8u finger 831 us. The wider foot leaks more against the plate pump
+while running, but at tt, 0.40 V, 200 nA the efficiency stays at 50.5% (convert runs with the
+clamp gate started at vss, extracted core).
+
+**Restart fell 1.8 mV at ss, 0 C.** The restart row was first put down to plates floating up with
+the returning vin, and a larger rest (wider phi_ng followers, a 600 fF rst capacitor) and plate
+clamps were tried against it: 1.68, 1.86 and 1.73 mV. None reached the cause, which is charge left
+in the pump. The bench empties vout through an extra 1 uA drain that stops when vin returns, and at
+that moment a4 still holds 0.65 V and s3 0.93 V. That charge then flows into the empty vout, three
+quarters through the stage-4 PMOS drain junction into its well on vout and the rest through the
+channel, lifting vout to 17.5 mV, and the load drains it again before the hold releases the first
+plate edge 80 us later. No change to the drive's rest reaches those nodes, so the row stays open
+(one-off restart runs at ss, 0 C, 0.40 V, 100 nA, extracted core, on the ring before its tracking
+change).
 
 ## Benches
 
