@@ -173,9 +173,9 @@ in the pump. The bench empties vout through an extra 1 uA drain that stops when 
 that moment a4 still holds 0.65 V and s3 0.93 V. That charge then flows into the empty vout, three
 quarters through the stage-4 PMOS drain junction into its well on vout and the rest through the
 channel, lifting vout to 17.5 mV, and the load drains it again before the hold releases the first
-plate edge 80 us later. No change to the drive's rest reaches those nodes, so the row stays open
-(one-off restart runs at ss, 0 C, 0.40 V, 100 nA, extracted core, on the ring before its tracking
-change).
+plate edge 80 us later (one-off restart runs at ss, 0 C, 0.40 V, 100 nA, extracted core, on the
+ring before its tracking change). No change to the drive's rest reaches those nodes. With the
+tracking ring and the pumped plate clamps the fall is 0.84 mV, and the row stays open.
 
 ## Benches
 
