@@ -42,13 +42,12 @@ not yet built says so.
      - At ss_cold and 0.60 V the ring runs at 86 to 90 kHz, 7 to 13% above
        its lower limit.
      - serious
-     - Ring centred at 230 kHz at tt and 0.40 V, timed by MOS gate
-       capacitance.
+     - Ring centred at 230 kHz at tt and 0.40 V, timed by 9 fF MIM
+       capacitors, with a share of its bias that rises with vlo (R15).
      - oscillator_frequency at every corner for 0.40, 0.50 and 0.60 V.
-       Clean-clone .ci/run (extracted core): 89.1 kHz at ss_cold, 0.60 V
-       and 444.4 kHz at ff_hot, 0.40 V, 200 nA, 11% inside each limit. The
-       crossing ff, 0 C, rhigh at wcs, 0.60 V gives 67.6 kHz (make
-       crossings) and is listed as open.
+       Clean-clone .ci/run (extracted core): 113.2 kHz at ss_cold, 0.40 V
+       and 410.4 kHz at ff_hot, 0.40 V, 200 nA. The crossing ff, 0 C,
+       rhigh at wcs, 0.60 V gives 95.6 kHz (``make crossings``).
    * - R4
      - A 40 pF reservoir droops 60 to 140 mV per clock edge, and the
        reference and ring would see it.
@@ -57,18 +56,19 @@ not yet built says so.
        reference and ring on vlo behind an rhigh filter.
      - convert prints the pin ripple (pin_ripple_mv); the oscillator bench
        prints restorer transitions per ring period (transitions_per_period).
-       Clean-clone .ci/run (extracted core), tt, 0.40 V, 200 nA: 27.6 mV of
-       pin ripple. Two restorer transitions per ring period in 40 of the 41
-       oscillator runs; at ss_cold, 0.35 V, 200 nA the count is 5 in 3
-       periods, which is not analysed yet.
+       Clean-clone .ci/run (extracted core), tt, 0.40 V, 200 nA: 25.1 mV of
+       pin ripple. Two restorer transitions per ring period in all 41
+       oscillator runs. An earlier count of 5 in 3 periods at ss_cold,
+       0.35 V came from a window that opened on the ring's first swing out
+       of its DC balance; the benches now start the ring with one edge.
    * - R5
      - The sign-off run takes about 30 minutes on 8 cores and over 100 on 2.
      - serious
      - Steady-state benches start from .ic at the expected node voltages,
        the startup bench stops a few periods after Vout passes 0.9 V.
      - .ci/run prints the wall time of each sign-off run; each bench's CPU
-       time is in doc/bench_times.md. The clean-clone .ci/run took 1108 s
-       of wall time and 120.8 CPU-minutes on 8 cores (see R16).
+       time is in doc/bench_times.md. The clean-clone .ci/run took 1317 s
+       of wall time and 118.3 CPU-minutes on 8 cores (see R16).
    * - R6
      - At start-up the pump pulls the pin to 0.22 to 0.34 V, below what a
        beta multiplier needs at ss_cold; the clock stops and Vout falls.
@@ -77,8 +77,8 @@ not yet built says so.
        30 mV at the same corner, and the clock never stops once started.
      - startup prints pin_min_v, iref_min_pct and missed_periods at every
        corner, 0.35 V at 0 and 70 C, and 0.32 V. Clean-clone .ci/run
-       (extracted core): lowest pin 0.249 V at ff_hot, 0.315 V at tt and
-       0.360 V at ss_cold (0.40 V), 0.271 V at tt, 70 C, 0.35 V; Iref never
+       (extracted core): lowest pin 0.247 V at ff_hot, 0.314 V at tt and
+       0.359 V at ss_cold (0.40 V), 0.270 V at tt, 70 C, 0.35 V; Iref never
        below 90% of its final value after it first reaches it; no missed
        clock period in any run, the mismatch samples included.
    * - R7
@@ -91,9 +91,8 @@ not yet built says so.
        measured from the start of the Vin edge.
      - startup prints vout_first_period_mv and vout_fall_mv at every corner
        and at 0.35 V. Clean-clone .ci/run (extracted core): vout stays
-       below 0.08 mV until the first clock period in every run, but still
-       falls by 1.1 to 7.6 uV before the first clock edge (first cut 9 to
-       40 uV); see R18. startup_monotonic is open.
+       below 5 uV until the first clock period in every run and never
+       falls (first cut 9 to 40 uV before the first clock edge); see R18.
    * - R8
      - The core row at ff_hot has 30 to 60 mV of margin with 12 pF.
      - minor
@@ -163,10 +162,10 @@ run in the last column.
        rows judge them. In the sign-off run of the clean-clone .ci/run (extracted
        core): both plates are never above half the pin together, at every
        corner and in every sample; neither is below a tenth of it for at
-       most 0.036% of the period; the plates swing 100.8 to 124.5% of the
-       pin, 100.8% at ss_cold, 0.35 V. The dead time with both plates low is
-       printed (both_low_pct) and stays under 1.4% except at ss_cold, 0.35 V
-       (3.2%), where it is the final PMOS's own rise.
+       most 0.040% of the period; the plates swing 116.8 to 122.2% of the
+       pin, 117.9% at ss_cold, 0.35 V. The dead time with both plates low is
+       printed (both_low_pct) and stays under 1.5% except at ss_cold, 0.35 V
+       (4.0%), where it is the final PMOS's own rise.
    * - R13
      - Start-up is current-limited: Vout rises linearly, 0.8 V/ms at ss_cold
        (0.78 V at 1.09 ms).
@@ -178,9 +177,11 @@ run in the last column.
        2%). The final PMOS is now 76u/0.3u (twice the first cut's current at ss
        and 0 C for the same off current), and nothing else was widened.
      - startup prints iout_rise_na, the mean output current while Vout
-       climbs from 0.3 to 0.6 V. Same run: 253 nA at ss_cold and 542 nA at tt;
-       start-up at ss_cold 783 us and at tt, 0 C, 0.35 V 682 us; core_vout at
-       ff_hot 1.511 V on the extracted core.
+       climbs from 0.3 to 0.6 V. Clean-clone .ci/run: 249 nA at ss_cold and
+       536 nA at tt; start-up at ss_cold 831 us and at tt, 0 C, 0.35 V
+       723 us, above the 700 us aim (683 us before the plate clamps, whose
+       release adds 40 us; listed as open);
+       core_vout at ff_hot 1.511 V on the extracted core.
    * - R14
      - The pump PMOS wells sit on their own stage outputs, so the off switch
        gets no reverse body bias.
@@ -213,13 +214,14 @@ run in the last column.
        has 9 fF MIM timing capacitors, stronger stage inverters, and an
        eighth of the current of a 9.5 Mohm rhigh chain from vlo added beside
        each NMOS starve device, so its current rises with vlo.
-     - The frequency sigma over the mismatch samples is in the README.
-       ``make crossings`` runs ten samples at ss_cold, 0.60 V and at ff_hot,
+     - The frequency sigma over the mismatch samples is in the README:
+       1.5% at tt, 0.40 V, 200 nA and 1.6% at 0.60 V, unloaded (clean-clone
+       .ci/run). ``make crossings`` runs ten samples at ss_cold, 0.60 V and at ff_hot,
        0.40 V, and the oscillator bench at ss, 70 C and ff, 0 C
        (doc/crossings.md, schematic ref, osc and drive, extracted core):
-       ss_cold 0.60 V gives 123.4 to 128.7 kHz and ff_hot 0.40 V 395.6 to
-       418.4 kHz over the ten samples (sigma 1.6% and 1.8%), and the
-       crossing corners 95.3 to 380.7 kHz, 95.3 kHz at ff, 0 C, 0.60 V,
+       ss_cold 0.60 V gives 123.6 to 128.8 kHz and ff_hot 0.40 V 399.6 to
+       422.7 kHz over the ten samples (sigma 1.6% and 1.8%), and the
+       crossing corners 95.6 to 379.7 kHz, 95.6 kHz at ff, 0 C, 0.60 V,
        unloaded.
    * - R16
      - The sign-off tolerances (abstol=1e-13, chgtol=1e-17) cost about 2.5
@@ -236,10 +238,12 @@ run in the last column.
        instead: convert runs 0.25 ms from a start below every corner's
        steady state, the oscillator bench 42 us from the reference's own
        operating point, and reltol is 3e-4.
-     - .ci/run prints its wall and CPU time. The clean-clone .ci/run with
-       the 42 us oscillator bench and the single-run restart deck took
-       1193 s of wall time and 114.1 CPU-minutes on 8 cores, inside the
-       120 CPU-minute budget (120.8 before those cuts, 239 CPU-minutes for
+     - .ci/run prints its wall and CPU time. The clean-clone .ci/run of
+       commit 63359dc, with the tracking ring and the plate clamps, took
+       1317 s of wall time and 118.3 CPU-minutes on 8 cores while the
+       crossing runs shared the machine, inside the 120 CPU-minute budget
+       but with little to spare. The commit before the ring change took
+       99.1 CPU-minutes (120.8 before the cuts above, 239 CPU-minutes for
        the sign-off run before the first cuts). The tolerances stay, so the
        finding is closed by its budget, not by its first fix.
    * - R17
@@ -251,21 +255,30 @@ run in the last column.
        window. A one-off 1.5 ms run at ss_cold from that kind of start (not
        kept) still rose at 6 mV per 0.1 ms at 1.4 ms, at 1.513 V, heading
        for about 1.56 V.
-     - vout_400 measured at every corner. Same run: 1.464 V at ss_cold, 1.668 V at tt and 1.667 V at
-       ff_hot, each a lower bound that still rises by 6 to 26 mV across the
-       window.
+     - vout_400 measured at every corner. Clean-clone .ci/run: 1.465 V at
+       ss_cold, 1.669 V at tt and 1.647 V at ff_hot, each a lower bound that
+       still rises by 5 to 27 mV across the window.
    * - R18
      - Vout falls 9 to 40 uV before the first clock edge, because the plates
        float up while the driver has too little supply to hold them.
      - minor
      - NMOS followers from vin, gated by a node that hangs from vin on a
        capacitor, lift all four gate nets with vin from the first millivolts
-       of any ramp, and the final NMOS doubled. Even ideal gate drive leaves
-       the final PMOS's off current lifting the plates by 4 to 7 mV at a
-       40 mV pin, so the row stays open.
-     - startup_monotonic and startup_350_monotonic. Same run: 7.6 uV at ss_cold, 6.3 uV at ff_hot and 1.1 uV at tt
-       (first cut 9 to 40 uV); 2.5 and 2.2 uV at 0.35 V. Both rows stay
-       open.
+       of any ramp, and the final NMOS doubled. That left 1.1 to 7.6 uV, and
+       even ideal gate drive leaves 3.3 uV at ss_cold, because the final
+       PMOS's off current lifts the plates while vin is below about 0.1 V
+       and their later fall pulls vout down through the flying capacitors.
+       The plates are now core ports, and two NMOS clamps in the drive hold
+       them at vss while held. The clamps' gate net hangs from vin on its own
+       capacitor and, once the pump runs, is pumped below vss from plate 1,
+       so the clamps do not leak while running. Clamps gated by rst alone met
+       the row but cost 12 points of efficiency at ff_hot, 0.40 V.
+     - startup_monotonic, startup_350_monotonic and
+       startup_monotonic_mismatch. Clean-clone .ci/run (extracted core):
+       no fall at any corner, at 0.35 V at 0 and 70 C, or in the ten
+       samples (first cut 9 to 40 uV). At tt the efficiency is 50.5% and the
+       unloaded input 320 nW, against 51.0% and 314 nW before the clamps
+       (one-off convert runs).
    * - R19
      - The pump bench drives the core's gates from ideal pulse sources.
      - minor
@@ -297,13 +310,13 @@ Cases of a second reading of the plan
      - signoff/malup.toml gives malup_core its layout, so every row of the
        macro, convert included, simulates the extracted core with the other
        blocks on their schematics.
-     - The sign-off table marks vout_typical, vout_400, vout_350 and
-       efficiency as measured on the layout. The extracted plate buses
-       carry 314 fF each to the substrate, 78 fF per flying capacitor.
-       signoff's own table still labels those rows "schematic",
-       which is listed as a tool item; the README names the source.
-       Same run: vout_typical 1.668 V, vout_400 at least 1.464 V, vout_350 at
-       least 1.467 V and efficiency 52.6%, all on the extracted core.
+     - The README's table marks vout_typical, vout_400, vout_350 and
+       efficiency as measured on the extracted core. The extracted plate
+       buses carry 314 fF each to the substrate, 78 fF per flying
+       capacitor. signoff's own table still labels those rows "schematic",
+       which is listed as a tool item. Clean-clone .ci/run: vout_typical
+       1.669 V, vout_400 at least 1.465 V, vout_350 at least 1.465 V and
+       efficiency 50.5%, all on the extracted core.
    * - S2
      - After a dropout that empties Vout, charge left on the clock detector
        could leave the hold released, so a phase rises with Vin before the
@@ -320,10 +333,15 @@ Cases of a second reading of the plan
        fell 0.34 mV.
        The ff_hot stop came from the deck: it stopped at the return and
        resumed, and resume wrote the .ic back into Newton's start. The deck
-       now runs once and a bench timer ends it. One-off restart runs
-       (schematic ref, osc and drive, extracted core): no fall at tt and
-       ff_hot, 0.76 mV at ss_cold, where the plates float up with the
-       returning vin before the final NMOS can hold them; that row stays
-       open. The 10 ms ramp at tt (one-off ``signoff sim`` of the ramp's
-       crossing point) shows no fall, and Vout passes 0.9 V 7.97 ms after
-       the ramp starts.
+       now runs once and a bench timer ends it. Clean-clone .ci/run
+       (extracted core): no fall at tt and ff_hot, 0.84 mV at ss_cold. An
+       earlier reading put that down to plates floating up with the
+       returning vin, and three changes to the rest were tried against it
+       (doc/failures.md). At ss_cold the bench's
+       extra drain empties vout while the upper stages still hold several
+       hundred millivolts, and once the drain stops at the return that charge
+       lifts vout by about 17 mV through the stage-4 PMOS, which the load
+       drains before the hold releases the first plate edge. The hold itself
+       stays closed until the clock has run. The row stays open at ss_cold
+       with its figure. The 10 ms ramp at tt (doc/crossings.md) shows no
+       fall, and Vout passes 0.9 V 8.03 ms after the ramp starts.

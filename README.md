@@ -6,7 +6,7 @@ of load. Everything, the clock included, runs from the input pin, so the macro s
 from the rest of the chip. A four-stage cross-coupled pump with 14 pF MIM flying capacitors is
 clocked by a current-starved ring oscillator, which a subthreshold beta-multiplier reference biases.
 A self-timed break-before-make drive sets the two pump phases, and a start-up hold keeps both plates
-low until the ring runs. The pump core is drawn (layout/malup_core.py) and every row simulates its
+low until the ring runs, with clamps that hold them at vss while the supply is too low for the drive. The pump core is drawn (layout/malup_core.py) and every row simulates its
 extracted netlist.
 
 ```
@@ -24,46 +24,49 @@ extracted netlist.
 ## Results
 
 Every figure below is from the `signoff run` of signoff/malup.toml and signoff/malup_core.toml that
-`make test` ran in .ci/run on a clean clone (ngspice 45, the kit's PSP models). In malup.toml the
-reference, oscillator and drive are simulated from their schematics and the core from its extracted
-layout (Magic, capacitance only), although signoff's own table labels those rows "schematic". Vin is
-the open-circuit source voltage behind 20 kohm, and vout carries 100 pF and the load. The convert
-bench runs 0.25 ms from a start below every corner's steady state, so its Vout, efficiency and
-unloaded power are lower bounds (Vout still rises by 6 to 26 mV across the window).
+`make test` ran in .ci/run on a clean clone of commit 63359dc (ngspice 45, the kit's PSP models). In
+malup.toml the reference, oscillator and drive are simulated from their schematics and the core from
+its extracted layout (Magic, capacitance only), although signoff's own table labels those rows
+"schematic". Vin is the open-circuit source voltage behind 20 kohm, and vout carries 100 pF and the
+load. The convert bench runs 0.25 ms from a start below every corner's steady state, so its Vout,
+efficiency and unloaded power are lower bounds (Vout still rises by 5 to 27 mV across the window, and
+the plate clamps' gate starts at vss, above where the running pump holds it).
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Vout, 0.40 V, 200 nA, tt (vout_typical) | at least 1.20 V | 1.668 V | tt | macro, extracted core | met |
-| Vout, 0.40 V, 200 nA, every corner (vout_400) | at least 1.10 V | 1.464 to 1.668 V | ss_cold | macro, extracted core | met |
-| Vout, 0.35 V, 100 nA, tt at 0 and 70 C (vout_350) | at least 1.00 V | 1.467 to 1.537 V | tt, 0 C | macro, extracted core | met |
-| Efficiency, 0.40 V, 200 nA, tt | at least 40% | 52.6% | tt | macro, extracted core | met (stretch 55% missed) |
-| Input power unloaded, 0.40 V, tt | at most 400 nW | 293 nW | tt | macro, extracted core | met |
-| Start-up to 0.9 V, 0.40 V, 100 nA | at most 1000 us | 144 to 783 us | ss_cold | macro, extracted core | met |
-| Reference to 90%, first clock period | at most 1000 us | 98 us, 122 us | ss_cold | macro, extracted core | met |
-| Start-up, mismatch (10 samples at tt) | at most 1000 us | 279 to 285 us | tt | macro, extracted core | met |
-| Start-up from 0.35 V, tt at 0 and 70 C | at most 1000 us | 267 to 682 us | tt, 0 C | macro, extracted core | met |
-| Start-up from 0.32 V, tt (stretch) | at most 1000 us | 717 us | tt | macro, extracted core | met |
-| Monotonic start-up (fall of the period average) | 0 mV | 1.1 to 7.6 uV, 2.2 and 2.5 uV at 0.35 V, up to 1.1 uV in 8 of 10 samples | ss_cold | macro, extracted core | open |
-| Clock frequency, 0.40 to 0.60 V, every corner | 80 to 500 kHz | 89.1 to 444.4 kHz | ss_cold 0.60 V, ff_hot 0.40 V | macro, extracted core | met |
-| Clock frequency, mismatch | 80 to 500 kHz | 205.6 to 219.7 kHz (0.40 V), 108.1 to 120.6 kHz (0.60 V), sigma 2.1% and 2.9% | tt | macro, extracted core | met |
-| Plate swing against the pin, 0.35 and 0.60 V | at least 95% | 100.8 to 124.5% | ss_cold 0.35 V | macro, extracted core | met |
+| Vout, 0.40 V, 200 nA, tt (vout_typical) | at least 1.20 V | 1.669 V | tt | macro, extracted core | met |
+| Vout, 0.40 V, 200 nA, every corner (vout_400) | at least 1.10 V | 1.465 to 1.669 V | ss_cold | macro, extracted core | met |
+| Vout, 0.35 V, 100 nA, tt at 0 and 70 C (vout_350) | at least 1.00 V | 1.465 to 1.527 V | tt, 0 C | macro, extracted core | met |
+| Efficiency, 0.40 V, 200 nA, tt | at least 40% | 50.5% | tt | macro, extracted core | met (stretch 55% missed) |
+| Input power unloaded, 0.40 V, tt | at most 400 nW | 320 nW | tt | macro, extracted core | met |
+| Start-up to 0.9 V, 0.40 V, 100 nA | at most 1000 us | 167 to 831 us | ss_cold | macro, extracted core | met |
+| Reference to 90%, first clock period | at most 1000 us | 102 us, 108 us | ss_cold | macro, extracted core | met |
+| Start-up, mismatch (10 samples at tt) | at most 1000 us | 290 to 298 us | tt | macro, extracted core | met |
+| Start-up from 0.35 V, tt at 0 and 70 C | at most 1000 us | 305 to 723 us | tt, 0 C | macro, extracted core | met |
+| Start-up from 0.32 V, tt (stretch) | at most 1000 us | 774 us | tt | macro, extracted core | met |
+| Monotonic start-up (fall of the period average) | 0 mV | 0 at every corner, at 0.35 V and in the 10 samples | | macro, extracted core | met |
+| Clock frequency, 0.40 to 0.60 V, every corner | 80 to 500 kHz | 113.2 to 410.4 kHz | ss_cold 0.40 V, ff_hot 0.40 V | macro, extracted core | met |
+| Clock frequency, mismatch | 80 to 500 kHz | 232.0 to 240.8 kHz (0.40 V), 154.4 to 161.3 kHz (0.60 V), sigma 1.5% and 1.6% | tt | macro, extracted core | met |
+| Plate swing against the pin, 0.35 and 0.60 V | at least 95% | 117.9 to 121.4% | ss_cold 0.35 V | macro, extracted core | met |
 | Both plates above half the pin (own row) | at most 1% | 0% everywhere, mismatch too | | macro, extracted core | met |
-| Neither plate below a tenth of the pin (own row) | at most 1% | at most 0.036% | ff_hot 0.50 V | macro, extracted core | met |
-| Restart after a dropout (own row) | 0 mV | 0 at tt, 0.77 mV at ss_cold, no figure at ff_hot | ss_cold | macro, extracted core | open |
+| Neither plate below a tenth of the pin (own row) | at most 1% | at most 0.040% | ff_hot 0.50 V | macro, extracted core | met |
+| Restart after a dropout (own row) | 0 mV | 0 at tt and ff_hot, 0.84 mV at ss_cold | ss_cold | macro, extracted core | open |
 | Core Vout at 80 kHz, 0.40 V, 200 nA (core_vout) | at least 1.10 V | 1.364 to 1.584 V | ss_cold | core alone, extracted | met |
 | Core DRC, LVS, planted phase-strap fault | zero errors, match, caught | zero, match, caught | | drawn core | met |
 | Model against transistors | at most 40 mV | no model yet | | | open |
 
-Other figures of the same run: at tt, 0.40 V, 200 nA the pin sits 27.6 mV peak to peak and the clock
-runs at 218.5 kHz; the share of the period with both plates below half the pin (the dead time)
-stays under 1.4% except at ss_cold with 0.35 V, where the final PMOS's own rise gives 3.2%. During
-start-up the pump delivers 253 nA at ss_cold and 542 nA at tt while Vout climbs from 0.3 to
-0.6 V. The drawn core covers 103,729 um2 (doc/core_layout.png, made by `make core-picture`). The
-whole .ci/run on a clean clone (the commit before the crossing record's partial rerun) took 1193 s of
-wall time and 114.1 CPU-minutes on 8 cores, inside the 120 CPU-minute budget; the figures above are
-from the run before it (1108 s, 120.8 CPU-minutes) and doc/bench_times.md lists every bench of that
-run. The rows that still miss, and every part not built
-yet, are listed in signoff/pending with their figures; `make test` prints that list.
+Other figures of the same run: at tt, 0.40 V, 200 nA the pin sits 25.1 mV peak to peak and the clock
+runs at 236.3 kHz; the restorer switches twice per ring period in every oscillator run. The share of
+the period with both plates below half the pin (the dead time) stays under 1.5% except at ss_cold with
+0.35 V, where the final PMOS's own rise gives 4.0%. During start-up the pump delivers 249 nA at
+ss_cold and 536 nA at tt while Vout climbs from 0.3 to 0.6 V. The drawn core covers 103,729 um2
+(doc/core_layout.png, made by `make core-picture`). That whole .ci/run on a clean clone took 1317 s of
+wall time and 118.3 CPU-minutes on 8 cores, inside the 120 CPU-minute budget, while the crossing runs
+shared the machine; doc/bench_times.md lists every bench of the run before it. `make crossings` on the
+same commit (doc/crossings.md) meets every row it runs at ss, 70 C and ff, 0 C with the passives
+against the transistors (the ring at 95.6 kHz at ff, 0 C, 0.60 V) and in the mismatch runs at both
+ends of the band, and the 10 ms Vin ramp at tt shows no fall. The rows that still miss, and every part
+not built yet, are listed in signoff/pending with their figures; `make test` prints that list.
 
 ## Set-up and use
 

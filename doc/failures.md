@@ -156,7 +156,10 @@ that ff, 70 C needs. The clamps' gate net now hangs from vin on its own 5.4 pF a
 runs, is pumped below vss from plate 1 through a 3 pF capacitor and two NMOS diodes. At ff, 70 C
 a gate at -0.15 V leaks 60 times less than at vss. Every start-up point then meets the row (one-off
 start-up runs on the extracted core at ss, 0 C, ff, 70 C and tt at 0.40 V, and tt at 0 and 70 C
-at 0.35 V), for 1 point of efficiency at ff, 70 C, 0.40 V, 200 nA (37.4%) and 2 at tt (50.5%).
+at 0.35 V). In the clean-clone .ci/run of commit 63359dc the efficiency at 0.40 V, 200 nA is 50.5%
+at tt, against 51.0% with the tracking ring before the clamps, and 35.8% at ff, 70 C, against
+38.4% with the first ring and no clamps (one-off runs). Convert starts the clamp gate at vss, so
+part of the ff, 70 C loss is that start.
 
 **Clamp release slowed start-up at ss, 0 C.** With a 1 pF pump capacitor the start at ss, 0 C took
 1039 us. After the release the foot that pulls the clamp net to vss, gated by that net, stalled it
@@ -164,7 +167,8 @@ at 0.17 to 0.26 V, and the clamps held the plates at tens of millivolts for abou
 plate pump could not take over. With a 3 pF pump capacitor and 2u diodes it took 997.5 us, and with
 the foot widened from 2u to one 8u finger 831 us. The wider foot leaks more against the plate pump
 while running, but at tt, 0.40 V, 200 nA the efficiency stays at 50.5% (convert runs with the
-clamp gate started at vss, extracted core).
+clamp gate started at vss, extracted core). At tt, 0 C, 0.35 V the start takes 723 us against 683 us
+with the ring alone, and a 16u or 32u foot gives 708 or 705 us, so the foot is not what holds it.
 
 **Restart fell 1.8 mV at ss, 0 C.** The restart row was first put down to plates floating up with
 the returning vin, and a larger rest (wider phi_ng followers, a 600 fF rst capacitor) and plate
