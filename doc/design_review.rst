@@ -242,7 +242,9 @@ run in the last column.
        commit 63359dc, with the tracking ring and the plate clamps, took
        1317 s of wall time and 118.3 CPU-minutes on 8 cores while the
        crossing runs shared the machine, inside the 120 CPU-minute budget
-       but with little to spare. The commit before the ring change took
+       but with little to spare. Commit 45824ff, which changed only docs
+       and the pending list, took 1080 s and 111.2 CPU-minutes with the
+       machine to itself. The commit before the ring change took
        99.1 CPU-minutes (120.8 before the cuts above, 239 CPU-minutes for
        the sign-off run before the first cuts). The tolerances stay, so the
        finding is closed by its budget, not by its first fix.

@@ -62,11 +62,13 @@ the period with both plates below half the pin (the dead time) stays under 1.5% 
 ss_cold and 536 nA at tt while Vout climbs from 0.3 to 0.6 V. The drawn core covers 103,729 um2
 (doc/core_layout.png, made by `make core-picture`). That whole .ci/run on a clean clone took 1317 s of
 wall time and 118.3 CPU-minutes on 8 cores, inside the 120 CPU-minute budget, while the crossing runs
-shared the machine; doc/bench_times.md lists every bench of the run before it. `make crossings` on the
-same commit (doc/crossings.md) meets every row it runs at ss, 70 C and ff, 0 C with the passives
-against the transistors (the ring at 95.6 kHz at ff, 0 C, 0.60 V) and in the mismatch runs at both
-ends of the band, and the 10 ms Vin ramp at tt shows no fall. The rows that still miss, and every part
-not built yet, are listed in signoff/pending with their figures; `make test` prints that list.
+shared the machine, and the same run on commit 45824ff, which changed only docs and the pending list,
+took 1080 s and 111.2 CPU-minutes alone; doc/bench_times.md lists every bench of the run before it.
+`make crossings` on the same commit (doc/crossings.md) meets every row it runs at ss, 70 C and ff, 0 C
+with the passives against the transistors (the ring at 95.6 kHz at ff, 0 C, 0.60 V) and in the
+mismatch runs at both ends of the band, and the 10 ms Vin ramp at tt shows no fall. The rows that
+still miss, and every part not built yet, are listed in signoff/pending with their figures; `make
+test` prints that list.
 
 ## Set-up and use
 
