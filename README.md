@@ -64,7 +64,7 @@ ss_cold and 536 nA at tt while Vout climbs from 0.3 to 0.6 V. The drawn core cov
 wall time and 118.3 CPU-minutes on 8 cores, inside the 120 CPU-minute budget, while the crossing runs
 shared the machine, and the same run on commit 45824ff, which changed only docs and the pending list,
 took 1080 s and 111.2 CPU-minutes alone; doc/bench_times.md lists every bench of the run before it.
-`make crossings` on the same commit (doc/crossings.md) meets every row it runs at ss, 70 C and ff, 0 C
+`make crossings` on commit 63359dc (doc/crossings.md) meets every row it runs at ss, 70 C and ff, 0 C
 with the passives against the transistors (the ring at 95.6 kHz at ff, 0 C, 0.60 V) and in the
 mismatch runs at both ends of the band, and the 10 ms Vin ramp at tt shows no fall. The rows that
 still miss, and every part not built yet, are listed in signoff/pending with their figures; `make
