@@ -112,7 +112,7 @@ xclampp1 p1 clamp vss vss sg13_lv_nmos w=96u l=1u ng=2             ; 48 um finge
 xclampp2 p2 clamp vss vss sg13_lv_nmos w=96u l=1u ng=2             ; same as xclampp1
 xclampon clamp run clamp_mid vss sg13_lv_nmos w=1u l=0.3u          ; joins clamp to its release foot and the pump once run is high
 xclampfoot clamp_mid clamp vss vss sg13_lv_nmos w=8u l=0.5u        ; releases clamp to vss and turns itself off there, one wide finger so the release is quick at ss, 0 C
-xckick kick p1 cap_cmim w=45u l=45u                                ; 3 pF, a third of the clamp net
+xckick kick p1 cap_cmim w=45u l=45u                                ; 3 pF, about 0.4 of the clamp net with the clamps' gates
 xkickfloor kick kick vss vss sg13_lv_nmos w=2u l=0.5u              ; lets kick rise no further than vss
 xkickpass clamp_mid clamp_mid kick vss sg13_lv_nmos w=2u l=0.5u    ; passes charge from clamp only while kick is lower
 
