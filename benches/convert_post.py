@@ -1,41 +1,56 @@
 import os
 
-from waveform import (WaveformError, average, crossings, main, peak_to_peak, read_wrdata, require_length,
-                      whole_periods)
+import numpy as np
 
-SETTLED = 0.6           # share of the run left for settling
-FALLING = -2.0          # mV, a larger fall across the window means vout started above its steady state
-RUN_LENGTH = 0.25e-3    # s, as in the deck
+from waveform import (WaveformError, average, crossings, interval_averages, main, peak_to_peak, read_wrdata,
+                      require_length, whole_periods)
+
+LEAD_IN = 20e-6         # s left for the start, which the settled table puts within a millivolt
+RUN_LENGTH = 0.1e-3     # s, as in the deck
 LEAST_PERIODS = 8
+
+
+def drift(time, vout, edges):
+    """Signed change of vout across the window, from a straight line through its clock-period averages."""
+    means = interval_averages(time, vout, edges)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    slope = np.polyfit(centres, means, 1)[0]
+    return float(slope * (edges[-1] - edges[0]))
 
 
 def measure(directory):
     wave = read_wrdata(os.path.join(directory, "convert.dat"),
-                       ["vin", "vout", "clk", "ipin", "iout"])
+                       ["vin", "vout", "clk", "full", "ipin", "iout"])
     time = wave["time"]
     require_length(time, RUN_LENGTH)
     pin = wave["vin"]
-    pin_current = wave["ipin"]
+    begin = time[0] + LEAD_IN
 
     # WINDOW
-    level = 0.5 * average(time, pin, time[0] + SETTLED * (time[-1] - time[0]), time[-1])
+    level = 0.5 * average(time, pin, begin, time[-1])
     edges = crossings(time, wave["clk"], level, +1, band=0.2 * level)
-    start, stop, periods = whole_periods(edges, time[0] + SETTLED * (time[-1] - time[0]), time[-1],
-                                         LEAST_PERIODS)
-    middle = edges[(edges >= start) & (edges <= stop)][periods // 2]
+    start, stop, periods = whole_periods(edges, begin, time[-1], LEAST_PERIODS)
+    window = edges[(edges >= start) & (edges <= stop)]
 
-    # SETTLING
-    # The deck starts vout low, so an unsettled figure errs low; a falling one would err high.
-    drift = 1e3 * (average(time, wave["vout"], middle, stop) - average(time, wave["vout"], start, middle))
-    if drift < FALLING:
-        raise WaveformError(f"vout falls by {-drift:.1f} mV across the window, so it has not settled from above")
+    # OUTPUT LIMIT
+    # A held pump repeats a limit cycle, so the window then spans whole cycles from one hold to the
+    # next, and the drift compares vout at their ends. With a single hold the drift over the clock
+    # periods shows the run too short for a whole cycle.
+    holds = crossings(time, wave["full"], level, +1, band=0.2 * level)
+    holds = holds[holds >= begin]
+    if len(holds) >= 2:
+        start, stop = holds[0], holds[-1]
+        change = float(np.interp(stop, time, wave["vout"]) - np.interp(start, time, wave["vout"]))
+    else:
+        change = drift(time, wave["vout"], window)
 
     # POWER
     vout = average(time, wave["vout"], start, stop)
-    pin_power = average(time, pin * pin_current, start, stop)
+    pin_power = average(time, pin * wave["ipin"], start, stop)
     pout_power = average(time, wave["vout"] * wave["iout"], start, stop)
     if pin_power <= 0:
         raise WaveformError(f"input power {pin_power:.3e} W is not positive")
+    held = average(time, (wave["full"] > level).astype(float), start, stop)
 
     return {
         "vout": vout,
@@ -44,8 +59,11 @@ def measure(directory):
         "efficiency_pct": 100 * max(pout_power, 0.0) / pin_power,
         "vin_pin": average(time, pin, start, stop),
         "pin_ripple_mv": 1e3 * peak_to_peak(time, pin, start, stop),
-        "freq_khz": 1e-3 * periods / (stop - start),
-        "vout_rise_mv": max(drift, 0.0),
+        "freq_khz": 1e-3 * periods / (window[-1] - window[0]),
+        "vout_drift_mv": 1e3 * change,
+        "vout_max": float(np.max(wave["vout"])),
+        "held_pct": 100 * held,
+        "limit_cycles": max(len(holds) - 1, 0),
         "periods": periods,
     }
 

@@ -18,7 +18,7 @@ vmeter vout nload 0
 bload nload 0 i = ({iload} + {drain} * u({back} - time)) * min(1, max(v(nload), 0) / 0.05)
 
 * RUNNING BEFORE THE DROPOUT
-.param from_below = 0
+.param from_below = 0 vtop = 10
 .include benches/steady_state.inc
 
 * END OF RUN

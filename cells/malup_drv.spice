@@ -1,4 +1,4 @@
-.subckt malup_drv vin clk phi1_pg phi1_ng phi2_pg phi2_ng p1 p2 vss
+.subckt malup_drv vin clk full phi1_pg phi1_ng phi2_pg phi2_ng p1 p2 vss
 
 * At ss and 0 C, 0.3 V, an L = 0.13 NMOS carries 1.3 nA/um against 100 nA/um at L = 0.5, and a
 * PMOS at L = 0.2 about 3 nA/um, so the logic NMOS are L = 0.3, the PMOS L = 0.2, and no PMOS sits
@@ -74,6 +74,14 @@ xtake2 idle_mid clk bkt vss sg13_lv_nmos w=0.15u l=0.2u            ; stack
 xleak idle vin vin vin sg13_lv_pmos w=1u l=0.13u                   ; off PMOS, returns idle to vin when clk stops, 4.5 to 15 times the stacked switches
 xfloori vss idle idle vin sg13_lv_pmos w=0.3u l=1u                 ; a vin drop couples idle below vss, this diode brings it back so the next rise holds; off above vss
 
+* OUTPUT LIMIT
+* While full is high the clock detector is forced to its idle state, so the hold closes exactly as
+* before the first clock period. At the release the bucket empties idle in four to five periods
+* and the pump restarts from the rest state that start-up leaves.
+xfullbp fullb full vin vin sg13_lv_pmos w=0.5u l=0.2u              ; logic sizes, as the clock inverter
+xfullbn fullb full vss vss sg13_lv_nmos w=0.3u l=0.3u
+xholdidle idle fullb vin vin sg13_lv_pmos w=0.3u l=0.5u            ; lifts idle in nanoseconds against the 0.15u bucket switches, long L so its off current adds little to xleak
+
 * SCHMITT TRIGGER, run = not idle, holds at about 0.6 vin and releases at about 0.4 vin
 xschp1 sch_p idle vin vin sg13_lv_pmos w=2u l=0.2u                 ; drives the 110 fF foot gate
 xschp2 run idle sch_p vin sg13_lv_pmos w=2u l=0.2u                 ; as xschp1
@@ -143,5 +151,6 @@ xwrst rst vss cparasitic c=2f
 xwclamp clamp vss cparasitic c=5f                                ; runs to both plate clamps
 xwclamp_mid clamp_mid vss cparasitic c=2f
 xwkick kick vss cparasitic c=2f
+xwfullb fullb vss cparasitic c=2f
 
 .ends malup_drv

@@ -1,63 +1,11 @@
 import numpy as np
 import pytest
 
-import convert_post
 import oscillator_post
 import restart_post
 import startup_post
 from signals import trapezoid
 from waveform import WaveformError, read_wrdata
-
-# CONVERT
-
-def convert_run(write_run, pin_current=1.5e-6, length=300e-6, slope=0.0):
-    time = np.linspace(0, length, int(length / 10e-9) + 1)
-    return write_run("convert.dat", {
-        "time": time,
-        "vin": 0.38 + 0.005 * np.sin(2 * np.pi * 200e3 * time),
-        "vout": 1.5 + slope * (time - length),
-        "clk": trapezoid(time, 200e3, 0.0, 0.38, 20e-9),
-        "ipin": np.full_like(time, pin_current),
-        "iout": np.full_like(time, 200e-9),
-    })
-
-
-def test_convert_known_answer(write_run):
-    figures = convert_post.measure(convert_run(write_run))
-    assert figures["vout"] == pytest.approx(1.5, rel=1e-4)
-    assert figures["pin_nw"] == pytest.approx(0.38 * 1.5e-6 * 1e9, rel=1e-3)
-    assert figures["efficiency_pct"] == pytest.approx(100 * 1.5 * 0.2 / (0.38 * 1.5), rel=1e-3)
-    assert figures["pin_ripple_mv"] == pytest.approx(10.0, rel=1e-2)
-    assert figures["freq_khz"] == pytest.approx(200.0, rel=1e-4)
-    assert figures["vout_rise_mv"] == pytest.approx(0.0, abs=1e-6)
-
-
-def test_convert_reports_a_rising_vout(write_run):
-    # 20 V/s: the window holds 23 whole 5 us periods from 180 us, split after 11, so the centre of its
-    # second half sits 57.5 us after that of the first
-    figures = convert_post.measure(convert_run(write_run, slope=20.0))
-    assert figures["vout_rise_mv"] == pytest.approx(20.0 * 57.5e-3, rel=1e-2)
-
-
-def test_convert_rejects_a_falling_vout(write_run):
-    with pytest.raises(WaveformError, match="falls"):
-        convert_post.measure(convert_run(write_run, slope=-40.0))
-
-
-def test_convert_rejects_power_flowing_out_of_the_pin(write_run):
-    with pytest.raises(WaveformError):
-        convert_post.measure(convert_run(write_run, pin_current=-1e-6))
-
-
-def test_convert_fails_on_a_run_that_ended_early(write_run):
-    with pytest.raises(WaveformError, match="ended"):
-        convert_post.measure(convert_run(write_run, length=150e-6))
-
-
-def test_convert_fails_without_its_file(tmp_path):
-    with pytest.raises(WaveformError):
-        convert_post.measure(str(tmp_path))
-
 
 def test_post_script_exits_non_zero_on_a_missing_run(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

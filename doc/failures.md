@@ -279,3 +279,20 @@ that balance. The settled benches now start the ring alternately low and high wi
 stage 1, and those starts run through. The count of 5 restorer transitions in 3 ring periods at
 ss, 0 C, 0.35 V came from the same start: the window opened on the first swing out of the balance.
 From the alternating start the count is 2 per period there (one-off oscillator run, 200 nA).
+
+**Default tolerances stop at the first fast edge (second look at R16).** With the default abstol
+and chgtol ngspice stopped with a timestep too small at the first clock edge on the oscillator,
+convert, start-up and restart benches at ff, 70 C, on the oscillator at ss, 0 C, 0.60 V, and on
+convert at tt after 20 us. A Verilog-A probe that draws no current and prints node voltages at
+each Newton iteration (one-off copies of the decks, not kept) showed the mechanism. Before an edge
+the step sits at the bench's 50 ns maximum, and the solve that crosses the edge in one step
+overshoots: the restorer's output reaches 9.6 V in one iteration, then the drive's clkb, s1, c1
+and u1 go to 3 to 5 V either side of the rails, the iterates wander for about 40 iterations and
+become NaN, and ngspice cuts the step from that vector. The overshoot of a node goes as its drive
+current times the step over its capacitance, so a wire load cannot hold it. Three attempts on the
+whole macro at ff, 70 C with the default tolerances all stopped within 3 us: 10 fF on restore, pmid
+and nmid (the overshoot moved to clkb and s1), 30 fF on those nodes, and 10 fF on every inner node
+of the reference, ring and drive. Options that leave the circuit alone (trtol=1, maxord=1,
+pivrel=1e-2, gmin=1e-15, itl4=5, either tight tolerance alone, reltol=1e-3 with both) stopped as
+well; only a 2 ns maximum step ran, at twice the CPU time. The tight tolerances stay, because they
+shrink the step before every edge.
