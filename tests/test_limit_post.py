@@ -1,0 +1,122 @@
+import numpy as np
+import pytest
+
+import limit_post
+from waveform import WaveformError
+
+PIN = 0.4
+
+
+def triangle(time):
+    points = [(0, limit_post.BOTTOM), (limit_post.START, limit_post.BOTTOM), (limit_post.RISE1, limit_post.TOP),
+              (limit_post.RISE1 + limit_post.HOLD, limit_post.TOP), (limit_post.FALL1, limit_post.BOTTOM),
+              (limit_post.FALL1 + limit_post.HOLD, limit_post.BOTTOM), (limit_post.RISE2, limit_post.TOP),
+              (limit_post.RISE2 + limit_post.HOLD, limit_post.TOP), (limit_post.FALL2, limit_post.BOTTOM),
+              (limit_post.EMPTY - 20e-6, limit_post.BOTTOM), (limit_post.EMPTY, 0.0), (1.0, 0.0)]
+    return np.interp(time, *zip(*points))
+
+
+def limit_run(write_run, upper=1.80, lower=1.77, delay_up=1e-6, delay_down=2e-6, length=1760e-6, glitch=False,
+              startup_glitch=0.0):
+    """full follows a comparator with the given thresholds and delays on the deck's triangle."""
+    time = np.arange(0, length + 1e-9, 0.1e-6)
+    vout = triangle(time)
+    full = np.zeros_like(time)
+    high = False
+    for index, value in enumerate(triangle(time - delay_up)):
+        if not high and value >= upper and time[index] < limit_post.EMPTY:
+            high = True
+        elif high and triangle(time[index] - delay_down) <= lower:
+            high = False
+        full[index] = PIN if high else 0.0
+    if glitch:
+        full[(time > 100e-6) & (time < 101e-6)] = PIN
+    full[time > limit_post.EMPTY + 30e-6] = startup_glitch
+    columns = {"time": time, "vin": np.full_like(time, PIN), "vout": vout, "full": full,
+               "ibias": np.full_like(time, 0.13), "ivin": np.full_like(time, 0.2e-9),
+               "ivout": np.full_like(time, 2.5e-9)}
+    for _, terminals in limit_post.devices():
+        for net in terminals:
+            if net is not None and net not in columns:
+                columns[net] = np.zeros_like(time)
+    return write_run("limit.dat", columns)
+
+
+def test_limit_known_answer(write_run):
+    figures = limit_post.measure(limit_run(write_run))
+    # on the slow ramp a 1 us delay reads 1 mV late, on the fast one 3 mV
+    assert figures["upper_v"] == pytest.approx(1.801, abs=2e-4)
+    assert figures["upper_fast_v"] == pytest.approx(1.803, abs=2e-4)
+    assert figures["lower_v"] == pytest.approx(1.768, abs=2e-4)
+    assert figures["lower_fast_v"] == pytest.approx(1.764, abs=2e-4)
+    assert figures["hysteresis_mv"] == pytest.approx(33.0, abs=0.3)
+    assert figures["delay_up_us"] == pytest.approx(1.0, abs=0.1)
+    assert figures["delay_down_us"] == pytest.approx(2.0, abs=0.1)
+    assert figures["response_us"] == pytest.approx(2.0, abs=0.1)
+    assert figures["ivout_na"] == pytest.approx(2.5, rel=1e-6)
+    assert figures["ivin_na"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["full_high_pct"] == pytest.approx(100.0, abs=1e-6)
+    assert figures["full_low_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["startup_full_pct"] == pytest.approx(0.0, abs=1e-6)
+    # xpstack1 holds the whole of vout across its gate oxide and channel while its inner nets are 0 V
+    assert figures["gate_stress_v"] == pytest.approx(limit_post.TOP, abs=1e-6)
+    assert figures["drain_stress_v"] == pytest.approx(limit_post.TOP, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay_up, delay_down", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_limit_response_takes_the_slower_edge_in_either_order(write_run, delay_up, delay_down):
+    figures = limit_post.measure(limit_run(write_run, delay_up=delay_up, delay_down=delay_down))
+    assert figures["response_us"] == pytest.approx(3.0, abs=0.1)
+    assert figures["slow_error_mv"] == pytest.approx(3.0, abs=0.1)
+
+
+def test_limit_reports_a_start_up_glitch(write_run):
+    figures = limit_post.measure(limit_run(write_run, startup_glitch=0.1))
+    assert figures["startup_full_pct"] == pytest.approx(25.0, rel=1e-6)
+
+
+def test_limit_fails_on_a_second_switch_in_one_ramp(write_run):
+    with pytest.raises(WaveformError, match="switches"):
+        limit_post.measure(limit_run(write_run, glitch=True))
+
+
+def test_limit_fails_when_full_never_switches(write_run):
+    with pytest.raises(WaveformError, match="rises 0 times"):
+        limit_post.measure(limit_run(write_run, upper=2.2))
+
+
+def test_limit_fails_on_a_run_that_ended_early(write_run):
+    with pytest.raises(WaveformError, match="ended"):
+        limit_post.measure(limit_run(write_run, length=1500e-6))
+
+
+def test_limit_fails_without_its_file(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        limit_post.measure(str(tmp_path))
+
+
+def test_limit_fails_on_a_garbled_line(write_run, tmp_path):
+    folder = limit_run(write_run)
+    path = tmp_path / "limit.dat"
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(WaveformError, match="unparsed"):
+        limit_post.measure(folder)
+
+
+def test_limit_fails_without_an_inner_net(write_run, tmp_path):
+    folder = limit_run(write_run)
+    path = tmp_path / "limit.dat"
+    lines = path.read_text().splitlines()
+    names = lines[0].split()
+    drop = names.index("xlim.sense")
+    path.write_text("\n".join(" ".join(field for index, field in enumerate(line.split()) if index != drop)
+                              for line in lines) + "\n")
+    with pytest.raises(WaveformError, match="xlim.sense"):
+        limit_post.measure(folder)
+
+
+def test_limit_fails_on_a_missing_cell(tmp_path):
+    with pytest.raises(WaveformError, match="no such cell"):
+        limit_post.devices(str(tmp_path / "nocell.spice"))
