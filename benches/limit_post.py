@@ -16,15 +16,16 @@ RISE1 = START + (TOP - BOTTOM) / FAST
 FALL1 = RISE1 + HOLD + (TOP - BOTTOM) / FAST
 RISE2 = FALL1 + HOLD + (TOP - BOTTOM) / SLOW
 FALL2 = RISE2 + HOLD + (TOP - BOTTOM) / SLOW
-EMPTY = 1670e-6            # vout at 0 V from here, the pin ramps from 1680 us
-RUN_LENGTH = 1760e-6
+EMPTY = 1860e-6            # vout at 0 V from here, the pin ramps from 1870 us
+RUN_LENGTH = 1950e-6
 
 BELOW = (12e-3, 2e-3)      # V under the upper threshold, window of the current reading
 
 
-def devices(path=CELL):
+def devices(path=None):
     """Drain, gate, source and bulk nets of every MOS in the cell, with the cell's ports mapped to
     the bench's nets (None for ground) and inner nets named as ngspice saves them."""
+    path = path or CELL
     if not os.path.isfile(path):
         raise WaveformError(f"{path}: no such cell file")
     found = []

@@ -16,7 +16,7 @@ def triangle(time):
     return np.interp(time, *zip(*points))
 
 
-def limit_run(write_run, upper=1.80, lower=1.77, delay_up=1e-6, delay_down=2e-6, length=1760e-6, glitch=False,
+def limit_run(write_run, upper=1.80, lower=1.77, delay_up=1e-6, delay_down=2e-6, length=limit_post.RUN_LENGTH, glitch=False,
               startup_glitch=0.0):
     """full follows a comparator with the given thresholds and delays on the deck's triangle."""
     time = np.arange(0, length + 1e-9, 0.1e-6)
