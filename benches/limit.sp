@@ -31,8 +31,8 @@ xlim limin limout ibias full 0 malup_lim
 cfull full 0 5f
 
 .save v(vin) v(vout) v(full) v(ibias) i(vmeterin) i(vmeterout) v(xlim.stack1) v(xlim.stack2)
-+ v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.fullb)
-+ v(xlim.starve1) v(xlim.starve2)
++ v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.hyst2)
++ v(xlim.fullb) v(xlim.starve1) v(xlim.starve2)
 .tran 100n 1950u 0 200n
 
 .control
@@ -41,6 +41,6 @@ let ivin = i(vmeterin)
 let ivout = i(vmeterout)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.dat vin vout full ibias ivin ivout xlim.stack1 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.fullb xlim.starve1 xlim.starve2
+wrdata limit.dat vin vout full ibias ivin ivout xlim.stack1 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.fullb xlim.starve1 xlim.starve2
 .endc
 .end

@@ -95,7 +95,7 @@ def measure(directory):
 
     # LEVELS
     high_window = (RISE2, RISE2 + HOLD)
-    low_window = (FALL1 + HOLD, crossing["upper"][0] - 20e-6)
+    low_window = (FALL1 + HOLD, FALL1 + HOLD + 0.1 / SLOW)
     full_high = average(time, full, *high_window) / average(time, pin, *high_window)
     low_samples = span(time, *low_window)
     full_low = np.max(np.abs(full[low_samples])) / average(time, pin, *low_window)
