@@ -9,15 +9,20 @@ CELL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "
 PORTS = {"vin": "vin", "vout": "vout", "ibias": "ibias", "full": "full", "vss": None}
 
 # RAMPS, as in the deck
-BOTTOM, TOP = 1.5, 2.05    # V
-FAST, SLOW = 3e3, 1e3      # V/s, the pump's slope and a third of it
+BOTTOM, TOP = 1.5, 2.05        # V
+NEAR, FAR = 1.65, 2.0          # V, span of the settling ramp
+FAST, SLOW, SETTLE = 3e3, 1e3, 0.25e3   # V/s, the pump's slope, a third and a twelfth of it
 START, HOLD = 20e-6, 10e-6
 RISE1 = START + (TOP - BOTTOM) / FAST
 FALL1 = RISE1 + HOLD + (TOP - BOTTOM) / FAST
 RISE2 = FALL1 + HOLD + (TOP - BOTTOM) / SLOW
 FALL2 = RISE2 + HOLD + (TOP - BOTTOM) / SLOW
-EMPTY = 1860e-6            # vout at 0 V from here, the pin ramps from 1870 us
-RUN_LENGTH = 1950e-6
+START3 = FALL2 + HOLD
+RISE3 = START3 + (NEAR - BOTTOM) / FAST + (FAR - NEAR) / SETTLE + (TOP - FAR) / FAST
+FALL3 = RISE3 + HOLD + (TOP - FAR) / FAST + (FAR - NEAR) / SETTLE + (NEAR - BOTTOM) / FAST
+DROPOUT = FALL3 + 30e-6
+EMPTY = DROPOUT + 310e-6       # vout at 0 V from here, the pin ramps from 10 us later
+RUN_LENGTH = EMPTY + 90e-6
 
 BELOW = (12e-3, 2e-3)      # V under the upper threshold, window of the current reading
 
@@ -77,19 +82,20 @@ def measure(directory):
     # THRESHOLDS
     crossing = {}
     for name, left, right, direction in [("upper_fast", START, RISE1, 1), ("lower_fast", RISE1 + HOLD, FALL1, -1),
-                                         ("upper", FALL1 + HOLD, RISE2, 1), ("lower", RISE2 + HOLD, FALL2, -1)]:
+                                         ("upper_slow", FALL1 + HOLD, RISE2, 1), ("lower_slow", RISE2 + HOLD, FALL2, -1),
+                                         ("upper", START3, RISE3, 1), ("lower", RISE3 + HOLD, FALL3, -1)]:
         when = switch(time, full, pin, left, right, direction)
         crossing[name] = (when, float(np.interp(when, time, vout)))
     upper, lower = crossing["upper"][1], crossing["lower"][1]
 
     # RESPONSE
-    # A delay d reads a threshold late by slope times d, so two slopes give the delay and the error
-    # left on the slow ramp.
-    delay_up = (crossing["upper_fast"][1] - upper) / (FAST - SLOW)
-    delay_down = (lower - crossing["lower_fast"][1]) / (FAST - SLOW)
+    # A delay d reads a threshold late by slope times d, so the pump's slope against the settling
+    # ramp gives the delay, and the slow ramp against the settling ramp the drift left.
+    delay_up = (crossing["upper_fast"][1] - upper) / (FAST - SETTLE)
+    delay_down = (lower - crossing["lower_fast"][1]) / (FAST - SETTLE)
 
     # OWN CURRENT
-    rising = span(time, FALL1 + HOLD, crossing["upper"][0])
+    rising = span(time, START3, crossing["upper"][0])
     low_edge = np.interp(upper - BELOW[0], vout[rising], time[rising])
     high_edge = np.interp(upper - BELOW[1], vout[rising], time[rising])
 
@@ -113,10 +119,11 @@ def measure(directory):
         "hysteresis_mv": 1e3 * (upper - lower),
         "upper_fast_v": crossing["upper_fast"][1],
         "lower_fast_v": crossing["lower_fast"][1],
+        "upper_drift_mv": 1e3 * (crossing["upper_slow"][1] - upper),
+        "lower_drift_mv": 1e3 * (lower - crossing["lower_slow"][1]),
         "delay_up_us": 1e6 * delay_up,
         "delay_down_us": 1e6 * delay_down,
         "response_us": 1e6 * max(abs(delay_up), abs(delay_down)),
-        "slow_error_mv": 1e3 * SLOW * max(abs(delay_up), abs(delay_down)),
         "ivout_na": 1e9 * average(time, wave["ivout"], low_edge, high_edge),
         "ivin_na": 1e9 * average(time, wave["ivin"], low_edge, high_edge),
         "full_high_pct": 100 * full_high,

@@ -3,8 +3,8 @@
 * DETECTOR STACK
 * Long narrow diodes at a third of Iref sit near their zero-temperature-coefficient bias, where
 * the PTAT reference current offsets much of the process spread.
-xpstack1 vout stack1 stack1 vout sg13_lv_pmos w=0.15u l=335u      ; W/L 1/2200 keeps the upper threshold under 1.95 V at ff, 70 C
-xpstack2 stack1 stack2 stack2 stack1 sg13_lv_pmos w=0.15u l=335u  ; matches xpstack1
+xpstack1 vout stack1 stack1 vout sg13_lv_pmos w=0.15u l=420u      ; W/L 1/2800 sets the upper threshold near 1.78 V at tt
+xpstack2 stack1 stack2 stack2 stack1 sg13_lv_pmos w=0.15u l=420u  ; matches xpstack1
 xpsense sense vss stack2 stack2 sg13_lv_pmos w=0.15u l=20u        ; short, else its channel charge holds sense up for tens of us once it leaves saturation
 
 * SINK
@@ -16,26 +16,43 @@ xnsink3 sink2 ibias sink3 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnsink4 sink3 ibias vss vss sg13_lv_nmos w=2.5u l=20u             ; unit
 
 * HYSTERESIS
-* While full is low two more units in series sit beside the last one, so the sink carries
-* 1.25/3.67 Iref and the threshold stands about 30 mV higher than while full is high.
-xnhyst sink3 fullb hyst vss sg13_lv_nmos w=0.15u l=0.5u           ; switch, small gate load on fullb
+* While full is low four more units in series sit beside the last one, so the sink carries
+* 1.25/3.8 Iref, 5% more than while full is high.
+xnhyst sink3 fullb hyst vss sg13_lv_nmos w=0.15u l=2u             ; switch, small gate load on fullb
 xnsink5 hyst ibias hyst2 vss sg13_lv_nmos w=2.5u l=20u            ; unit
-xnsink6 hyst2 ibias vss vss sg13_lv_nmos w=2.5u l=20u             ; unit
+xnsink6 hyst2 ibias hyst3 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnsink7 hyst3 ibias hyst4 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnsink8 hyst4 ibias vss vss sg13_lv_nmos w=2.5u l=20u             ; unit
+
+* PIN-SIDE BIAS
+* Eight units give 0.16 Iref for the pull-ups below, so the first stage trips where its
+* pull-down carries that current, whatever the pin voltage.
+xnbias1 pbias ibias bias1 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias2 bias1 ibias bias2 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias3 bias2 ibias bias3 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias4 bias3 ibias bias4 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias5 bias4 ibias bias5 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias6 bias5 ibias bias6 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias7 bias6 ibias bias7 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias8 bias7 ibias vss vss sg13_lv_nmos w=2.5u l=20u             ; unit
+xpbias pbias pbias vin vin sg13_lv_pmos w=0.3u l=2u               ; diode of the pull-ups
+
+* FIRST STAGE
+* sense stands only 0.3 V above the sink's knee at ff, 70 C, so the pull-down is weak enough to
+* trip above the knee there and still below the stack's headroom at ss, 0 C. sense can stand
+* above vin while the pin is low, which the oxide tolerates.
+xpfirst fullb pbias vin vin sg13_lv_pmos w=0.3u l=2u              ; 0.16 Iref
+xnfirst1 fullb sense first1 vss sg13_lv_nmos w=0.15u l=10u        ; three in series, an L of 30 um
+xnfirst2 first1 sense first2 vss sg13_lv_nmos w=0.15u l=10u       ; as xnfirst1
+xnfirst3 first2 sense vss vss sg13_lv_nmos w=0.15u l=10u          ; as xnfirst1
 
 * OUTPUT
-* sense can stand above vin while the pin is low, which the oxide tolerates. It climbs slowly
-* through the first inverter's threshold, so the pull-down is starved by two sink units.
-xpfirst fullb sense vin vin sg13_lv_pmos w=0.15u l=1u             ; releases within 20 us at ss, 0 C, 0.35 V
-xnfirst fullb sense starve1 vss sg13_lv_nmos w=0.15u l=2u         ; small gate on sense, long against leakage at ff, 70 C
-xnstarve1 starve1 ibias starve2 vss sg13_lv_nmos w=2.5u l=20u     ; unit, with xnstarve2 limits the pull-down to 0.6 Iref
-xnstarve2 starve2 ibias vss vss sg13_lv_nmos w=2.5u l=20u         ; unit
-xcfullb vin fullb cap_cmim w=2.5u l=2.5u                          ; holds fullb at vin while the pin ramps up, so full stays low
-xpout full fullb vin vin sg13_lv_pmos w=0.3u l=0.5u               ; drives one gate of the drive
-xnout full fullb vss vss sg13_lv_nmos w=0.3u l=0.5u               ; as xpout
+xpoutbias outtop pbias vin vin sg13_lv_pmos w=0.6u l=2u           ; 0.3 Iref bounds the crowbar while fullb moves slowly
+xpout full fullb outtop vin sg13_lv_pmos w=0.3u l=1u              ; drives one gate of the drive
+xnout full fullb vss vss sg13_lv_nmos w=0.15u l=4u                ; long, so its leakage at ff, 70 C leaves full near vin
 
 * WIRE LOADS
 xwsense sense vss cparasitic c=1f
 xwfullb fullb vss cparasitic c=1f
-xwstarve1 starve1 vss cparasitic c=1f
 
 .ends malup_lim

@@ -5,6 +5,10 @@ import limit_post
 from waveform import WaveformError
 
 PIN = 0.4
+NEAR3 = limit_post.START3 + (limit_post.NEAR - limit_post.BOTTOM) / limit_post.FAST
+FAR3 = NEAR3 + (limit_post.FAR - limit_post.NEAR) / limit_post.SETTLE
+BACK3 = limit_post.RISE3 + limit_post.HOLD + (limit_post.TOP - limit_post.FAR) / limit_post.FAST
+LOW3 = BACK3 + (limit_post.FAR - limit_post.NEAR) / limit_post.SETTLE
 
 
 def triangle(time):
@@ -12,6 +16,9 @@ def triangle(time):
               (limit_post.RISE1 + limit_post.HOLD, limit_post.TOP), (limit_post.FALL1, limit_post.BOTTOM),
               (limit_post.FALL1 + limit_post.HOLD, limit_post.BOTTOM), (limit_post.RISE2, limit_post.TOP),
               (limit_post.RISE2 + limit_post.HOLD, limit_post.TOP), (limit_post.FALL2, limit_post.BOTTOM),
+              (limit_post.START3, limit_post.BOTTOM), (NEAR3, limit_post.NEAR), (FAR3, limit_post.FAR),
+              (limit_post.RISE3, limit_post.TOP), (limit_post.RISE3 + limit_post.HOLD, limit_post.TOP),
+              (BACK3, limit_post.FAR), (LOW3, limit_post.NEAR), (limit_post.FALL3, limit_post.BOTTOM),
               (limit_post.EMPTY - 20e-6, limit_post.BOTTOM), (limit_post.EMPTY, 0.0), (1.0, 0.0)]
     return np.interp(time, *zip(*points))
 
@@ -44,15 +51,17 @@ def limit_run(write_run, upper=1.80, lower=1.77, delay_up=1e-6, delay_down=2e-6,
 
 def test_limit_known_answer(write_run):
     figures = limit_post.measure(limit_run(write_run))
-    # on the slow ramp a 1 us delay reads 1 mV late, on the fast one 3 mV
-    assert figures["upper_v"] == pytest.approx(1.801, abs=2e-4)
-    assert figures["upper_fast_v"] == pytest.approx(1.803, abs=2e-4)
-    assert figures["lower_v"] == pytest.approx(1.768, abs=2e-4)
-    assert figures["lower_fast_v"] == pytest.approx(1.764, abs=2e-4)
-    assert figures["hysteresis_mv"] == pytest.approx(33.0, abs=0.3)
-    assert figures["delay_up_us"] == pytest.approx(1.0, abs=0.1)
-    assert figures["delay_down_us"] == pytest.approx(2.0, abs=0.1)
-    assert figures["response_us"] == pytest.approx(2.0, abs=0.1)
+    # a 1 us delay reads 0.25 mV late on the settling ramp, 1 mV on the slow one and 3 mV on the fast one
+    assert figures["upper_v"] == pytest.approx(1.80025, abs=1e-4)
+    assert figures["upper_fast_v"] == pytest.approx(1.803, abs=3e-4)
+    assert figures["lower_v"] == pytest.approx(1.7695, abs=1e-4)
+    assert figures["lower_fast_v"] == pytest.approx(1.764, abs=3e-4)
+    assert figures["hysteresis_mv"] == pytest.approx(30.75, abs=0.2)
+    assert figures["upper_drift_mv"] == pytest.approx(0.75, abs=0.1)
+    assert figures["lower_drift_mv"] == pytest.approx(1.5, abs=0.1)
+    assert figures["delay_up_us"] == pytest.approx(1.0, abs=0.15)
+    assert figures["delay_down_us"] == pytest.approx(2.0, abs=0.15)
+    assert figures["response_us"] == pytest.approx(2.0, abs=0.15)
     assert figures["ivout_na"] == pytest.approx(2.5, rel=1e-6)
     assert figures["ivin_na"] == pytest.approx(0.2, rel=1e-6)
     assert figures["full_high_pct"] == pytest.approx(100.0, abs=1e-6)
@@ -66,8 +75,7 @@ def test_limit_known_answer(write_run):
 @pytest.mark.parametrize("delay_up, delay_down", [(1e-6, 3e-6), (3e-6, 1e-6)])
 def test_limit_response_takes_the_slower_edge_in_either_order(write_run, delay_up, delay_down):
     figures = limit_post.measure(limit_run(write_run, delay_up=delay_up, delay_down=delay_down))
-    assert figures["response_us"] == pytest.approx(3.0, abs=0.1)
-    assert figures["slow_error_mv"] == pytest.approx(3.0, abs=0.1)
+    assert figures["response_us"] == pytest.approx(3.0, abs=0.15)
 
 
 def test_limit_reports_a_start_up_glitch(write_run):
@@ -87,7 +95,7 @@ def test_limit_fails_when_full_never_switches(write_run):
 
 def test_limit_fails_on_a_run_that_ended_early(write_run):
     with pytest.raises(WaveformError, match="ended"):
-        limit_post.measure(limit_run(write_run, length=1500e-6))
+        limit_post.measure(limit_run(write_run, length=limit_post.RUN_LENGTH - 100e-6))
 
 
 def test_limit_fails_without_its_file(tmp_path):
