@@ -24,8 +24,8 @@ MALUP output limit on slow vout ramps, then a dropout and a start-up
 .param ramp={empty + 10u}
 
 * HARVESTER AND REFERENCE
-* The reference runs from its operating point. One NMOS of the oscillator's bias-diode size
-* stands in for the ring, which is the only other load on ibias in the macro.
+* The reference runs from its operating point. The ring is left out, and one NMOS of the
+* oscillator's bias-diode size stands in for its diode, the load that ibias carries in the macro.
 vsrc src 0 pwl(0 {vdd} {dropout} {vdd} {dropout + 50u} 0 {ramp} 0 {ramp + 50u} {vdd})
 rsrc src vin 20k
 xref vin vlo ibias 0 malup_ref
@@ -48,7 +48,7 @@ cfull full 0 5f
 .save v(vin) v(vout) v(full) v(ibias) i(vmeterin) i(vmeterout)
 + v(xlim.stack1) v(xlim.stack2) v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.hyst2)
 + v(xlim.hyst3) v(xlim.hyst4) v(xlim.pbias) v(xlim.bias1) v(xlim.bias2) v(xlim.bias3) v(xlim.bias4) v(xlim.bias5)
-+ v(xlim.bias6) v(xlim.bias7) v(xlim.fullb) v(xlim.first1) v(xlim.first2) v(xlim.outtop)
++ v(xlim.bias6) v(xlim.bias7) v(xlim.fullb) v(xlim.first1) v(xlim.first2) v(xlim.outtop) v(xlim.schmitt)
 .tran 100n {ramp + 80u} 0 200n
 
 .control
@@ -57,6 +57,6 @@ let ivin = i(vmeterin)
 let ivout = i(vmeterout)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.dat vin vout full ibias ivin ivout xlim.stack1 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.fullb xlim.first1 xlim.first2 xlim.outtop
+wrdata limit.dat vin vout full ibias ivin ivout xlim.stack1 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.fullb xlim.first1 xlim.first2 xlim.outtop xlim.schmitt
 .endc
 .end

@@ -3,8 +3,8 @@
 * DETECTOR STACK
 * Long narrow diodes at a third of Iref sit near their zero-temperature-coefficient bias, where
 * the PTAT reference current offsets much of the process spread.
-xpstack1 vout stack1 stack1 vout sg13_lv_pmos w=0.15u l=420u      ; W/L 1/2800 sets the upper threshold near 1.78 V at tt
-xpstack2 stack1 stack2 stack2 stack1 sg13_lv_pmos w=0.15u l=420u  ; matches xpstack1
+xpstack1 vout stack1 stack1 vout sg13_lv_pmos w=0.15u l=400u      ; W/L 1/2700 sets the upper threshold near 1.77 V at tt and 1.92 V at ff, 70 C
+xpstack2 stack1 stack2 stack2 stack1 sg13_lv_pmos w=0.15u l=400u  ; matches xpstack1
 xpsense sense vss stack2 stack2 sg13_lv_pmos w=0.15u l=20u        ; short, else its channel charge holds sense up for tens of us once it leaves saturation
 
 * SINK
@@ -40,8 +40,12 @@ xpbias pbias pbias vin vin sg13_lv_pmos w=0.3u l=2u               ; diode of the
 * FIRST STAGE
 * sense stands only 0.3 V above the sink's knee at ff, 70 C, so the pull-down is weak enough to
 * trip above the knee there and still below the stack's headroom at ss, 0 C. sense can stand
-* above vin while the pin is low, which the oxide tolerates.
+* above vin while the pin is low, which the oxide tolerates. At ff, 70 C the trip still sits
+* where sense moves slowly with vout, so the pull-up halves while full is high, which keeps
+* 20 mV of hysteresis there.
 xpfirst fullb pbias vin vin sg13_lv_pmos w=0.3u l=2u              ; 0.16 Iref
+xpschmitt fullb pbias schmitt vin sg13_lv_pmos w=0.3u l=2u        ; 0.16 Iref more while full is low
+xpswitch schmitt full vin vin sg13_lv_pmos w=0.3u l=0.5u          ; switch
 xnfirst1 fullb sense first1 vss sg13_lv_nmos w=0.15u l=10u        ; three in series, an L of 30 um
 xnfirst2 first1 sense first2 vss sg13_lv_nmos w=0.15u l=10u       ; as xnfirst1
 xnfirst3 first2 sense vss vss sg13_lv_nmos w=0.15u l=10u          ; as xnfirst1
