@@ -6,12 +6,12 @@ from waveform import (WaveformError, average, crossings, interval_averages, main
                       require_length, whole_periods)
 
 LEAD_IN = 20e-6         # s left for the start, which the settled table puts within a millivolt
-RUN_LENGTH = 0.1e-3     # s, as in the deck
 LEAST_PERIODS = 8
 
 
 def drift(time, vout, edges):
-    """Signed change of vout across the window, from a straight line through its clock-period averages."""
+    """Signed change of vout across the window, from a straight line through its averages between
+    consecutive edges (clock periods or limit cycles)."""
     means = interval_averages(time, vout, edges)
     centres = 0.5 * (edges[:-1] + edges[1:])
     slope = np.polyfit(centres, means, 1)[0]
@@ -20,9 +20,9 @@ def drift(time, vout, edges):
 
 def measure(directory):
     wave = read_wrdata(os.path.join(directory, "convert.dat"),
-                       ["vin", "vout", "clk", "full", "ipin", "iout"])
+                       ["vin", "vout", "clk", "full", "ipin", "iout", "runtime"])
     time = wave["time"]
-    require_length(time, RUN_LENGTH)
+    require_length(time, wave["runtime"][0])
     pin = wave["vin"]
     begin = time[0] + LEAD_IN
 
@@ -33,14 +33,23 @@ def measure(directory):
     window = edges[(edges >= start) & (edges <= stop)]
 
     # OUTPUT LIMIT
-    # A held pump repeats a limit cycle, so the window then spans whole cycles from one hold to the
-    # next, and the drift compares vout at their ends. With a single hold the drift over the clock
-    # periods shows the run too short for a whole cycle.
+    # A held pump repeats a limit cycle, so with two holds or more the window spans whole cycles
+    # from the first hold, which needs no lead-in, and the drift comes from the cycles' averages. With one hold the window runs from the first clock
+    # period to the hold. Its input power is then an upper bound of the cycle's, because the rest of
+    # the cycle is held and draws less, and its drift is the rise of that burst.
     holds = crossings(time, wave["full"], level, +1, band=0.2 * level)
-    holds = holds[holds >= begin]
+    bound = 0.0
     if len(holds) >= 2:
         start, stop = holds[0], holds[-1]
+        if len(holds) >= 3:
+            change = drift(time, wave["vout"], holds)
+        else:
+            change = float(np.interp(stop, time, wave["vout"]) - np.interp(start, time, wave["vout"]))
+    elif len(holds) == 1:
+        start, stop, periods = whole_periods(edges, time[0], holds[0], 1)
+        window = edges[(edges >= start) & (edges <= stop)]
         change = float(np.interp(stop, time, wave["vout"]) - np.interp(start, time, wave["vout"]))
+        bound = 1.0
     else:
         change = drift(time, wave["vout"], window)
 
@@ -64,6 +73,7 @@ def measure(directory):
         "vout_max": float(np.max(wave["vout"])),
         "held_pct": 100 * held,
         "limit_cycles": max(len(holds) - 1, 0),
+        "pin_bound": bound,
         "periods": periods,
     }
 

@@ -11,22 +11,19 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "build", "settle")
 TABLE = os.path.join(ROOT, "benches", "steady_state_table.inc")
 CONFIG = "benches/settle.toml"
-CORES = os.environ.get("SETTLE_CORES", "3")
-RUNTIME = os.environ.get("SETTLE_RUNTIME", "1.2e-3")
+CORES = os.environ.get("SETTLE_CORES", "2")
+RUNTIME = os.environ.get("SETTLE_RUNTIME", "1.5e-3")
 WINDOW = 0.2e-3         # s, the two last windows whose vout averages give the drift
 
-# The points of the convert rows, and the unloaded 0.60 V points of the output limit:
-# corner, Vin, load, temperature
+# The loaded points of the convert rows: corner, Vin, load, temperature. The unloaded points run in
+# the output limit's skip mode, whose cycle starts at a release from the rest state, so they start
+# from the equations just below the limit instead.
 POINTS = [
     ("tt", 0.40, 200e-9, 27),
     ("ss_cold", 0.40, 200e-9, 0),
     ("ff_hot", 0.40, 200e-9, 70),
     ("tt", 0.35, 100e-9, 0),
     ("tt", 0.35, 100e-9, 70),
-    ("tt", 0.40, 0.0, 27),
-    ("tt", 0.60, 0.0, 27),
-    ("ss_cold", 0.60, 0.0, 0),
-    ("ff_hot", 0.60, 0.0, 70),
 ]
 
 # table name, wrdata vector

@@ -18,6 +18,7 @@ def convert_run(write_run, pin_current=1.5e-6, length=100e-6, slope=0.0, full=No
         "full": np.zeros_like(time) if full is None else full(time),
         "ipin": np.full_like(time, pin_current),
         "iout": np.full_like(time, 200e-9),
+        "runtime": np.full_like(time, 100e-6),
     })
 
 
@@ -75,3 +76,18 @@ def test_convert_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "convert.dat").write_text(" time vin vout clk full ipin iout\n 0 0.4 1.5 0 0 1e-6 2e-7\n 1e-9 0.4 1.5 x\n")
     with pytest.raises(WaveformError):
         convert_post.measure(str(tmp_path))
+
+
+def test_convert_bounds_the_power_of_a_single_burst(write_run):
+    # released at the start, held from 42 us on: the window ends at the last clock edge before it
+    def full(time):
+        return 0.38 * (time >= 42e-6)
+
+    def vout(time):
+        return 1.70 + 0.05 * np.minimum(time, 42e-6) / 42e-6
+
+    figures = convert_post.measure(convert_run(write_run, full=full, vout=vout))
+    assert figures["pin_bound"] == 1
+    assert figures["periods"] == 8
+    assert figures["vout_drift_mv"] == pytest.approx(50 * 40 / 42, rel=1e-3)
+    assert figures["vout_max"] == pytest.approx(1.75, rel=1e-4)
