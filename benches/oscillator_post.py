@@ -8,14 +8,43 @@ from waveform import (WaveformError, average, crossings, main, phase_shares, rea
 SETTLED = 4e-6          # s left for the pin and the ring's first period
 RUN_LENGTH = 42e-6      # s, as in the deck, so that 2 whole periods fit at 80 kHz
 LEAST_PERIODS = 2
+LEVEL_POINTS = 1001     # grid points of a settled level
+PLATE_BAND = 0.2        # share of the mid level that a plate must cross by between its edges
 
 
 def swing(time, plate, pin, edges):
-    """Smallest per-period swing of a plate, as a share of the mean pin voltage."""
+    """Smallest per-period peak-to-peak swing, as a share of the mean pin voltage."""
     shares = []
     for left, right in zip(edges[:-1], edges[1:]):
         inside = span(time, left, right)
         shares.append((plate[inside].max() - plate[inside].min()) / average(time, pin, left, right))
+    return min(shares)
+
+
+def settled_level(time, value, left, right):
+    """Median over the middle half of [left, right], on a uniform grid, clear of the edges' spikes."""
+    grid = np.linspace(left + 0.25 * (right - left), right - 0.25 * (right - left), LEVEL_POINTS)
+    return float(np.median(np.interp(grid, time, value)))
+
+
+def settled_swing(time, plate, pin, start, stop):
+    """Smallest swing between the settled high and low levels of a plate over each of its periods
+    in [start, stop], as a share of the mean pin voltage of that period."""
+    level = 0.5 * average(time, pin, start, stop)
+    band = PLATE_BAND * level
+    rises = crossings(time, plate, level, +1, band=band)
+    falls = crossings(time, plate, level, -1, band=band)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    shares = []
+    for left, right in zip(rises[:-1], rises[1:]):
+        middle = falls[(falls > left) & (falls < right)]
+        if len(middle) != 1:
+            raise WaveformError(f"a plate period from {left * 1e6:.3f} us has {len(middle)} falling edges")
+        high = settled_level(time, plate, left, middle[0])
+        low = settled_level(time, plate, middle[0], right)
+        shares.append((high - low) / average(time, pin, left, right))
+    if not shares:
+        raise WaveformError("a plate completes no whole period while the ring runs")
     return min(shares)
 
 
@@ -45,7 +74,7 @@ def measure(directory):
 
     return {
         "freq_khz": 1e-3 * periods / (stop - start),
-        "swing_pct": 100 * min(swing(time, wave["p1"], pin, edges), swing(time, wave["p2"], pin, edges)),
+        "swing_pct": 100 * min(settled_swing(time, wave[plate], pin, start, stop) for plate in ["p1", "p2"]),
         "clk_swing_pct": 100 * swing(time, wave["clk"], pin, edges),
         "transitions_per_period": transitions / periods,
         "both_high_pct": 100 * shares["both_high"],

@@ -1,10 +1,15 @@
+import os
+
 import numpy as np
 import pytest
 
 import convert_post
+import device_voltage
 import oscillator_post
 import restart_post
+import return_post
 import startup_post
+from conftest import CASES
 from signals import trapezoid
 from waveform import WaveformError, read_wrdata
 
@@ -159,7 +164,15 @@ def test_startup_without_a_clock_fails(write_run):
 
 # OSCILLATOR
 
-def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False, lag=0.0):
+def spiked(time, plate, delay, under, over):
+    """A plate with a 40 ns undershoot below vss after each fall and an overshoot after each rise."""
+    phase = np.mod(time - delay, 1 / 230e3)
+    half = 0.5 / 230e3
+    return (plate - under * ((phase > half + 20e-9) & (phase < half + 60e-9))
+            + over * ((phase > 20e-9) & (phase < 60e-9)))
+
+
+def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False, lag=0.0, under=0.0, over=0.0, low2=0.0):
     time = np.linspace(0, 100e-6, 50001)
     ring = trapezoid(time, 230e3, 0.0, 0.37, 100e-9)
     clock = trapezoid(time, 230e3, 0.0, 0.38, 20e-9, delay=0.2e-6)
@@ -170,8 +183,9 @@ def oscillator_run(write_run, swing1=0.38, swing2=0.30, glitch=False, lag=0.0):
     return write_run("oscillator.dat", {
         "time": time, "vin": np.full_like(time, 0.38), "vlo": np.full_like(time, 0.37), "clk": clock,
         "ring": ring,
-        "p1": trapezoid(time, 230e3, 0.0, swing1, 20e-9, delay=0.3e-6),
-        "p2": trapezoid(time, 230e3, 0.0, swing2, 20e-9, delay=0.3e-6 + 0.5 / 230e3 + lag),
+        "p1": spiked(time, trapezoid(time, 230e3, 0.0, swing1, 20e-9, delay=0.3e-6), 0.3e-6, under, over),
+        "p2": spiked(time, trapezoid(time, 230e3, low2, swing2, 20e-9, delay=0.3e-6 + 0.5 / 230e3 + lag),
+                     0.3e-6 + 0.5 / 230e3 + lag, under, over),
     })
 
 
@@ -186,6 +200,31 @@ def test_oscillator_known_answer(write_run):
 def test_oscillator_takes_the_smaller_swing_in_either_order(write_run):
     figures = oscillator_post.measure(oscillator_run(write_run, swing1=0.30, swing2=0.38))
     assert figures["swing_pct"] == pytest.approx(100 * 0.30 / 0.38, rel=1e-4)
+
+
+def test_oscillator_swing_ignores_the_plate_spikes(write_run):
+    # 0.12 V below vss and 0.05 V above the high level for 40 ns at each edge, which a peak-to-peak
+    # swing would count as (0.30 + 0.17) / 0.38
+    figures = oscillator_post.measure(oscillator_run(write_run, under=0.12, over=0.05))
+    assert figures["swing_pct"] == pytest.approx(100 * 0.30 / 0.38, rel=1e-4)
+
+
+@pytest.mark.parametrize("swing1, swing2", [(0.38, 0.36), (0.33, 0.38)])
+def test_oscillator_swing_takes_the_plate_with_the_higher_low_level(write_run, swing1, swing2):
+    # plate 2 settles 40 mV above vss, so it swings 0.32 V against 0.38 V in the first case and
+    # 0.34 V against 0.33 V in the second
+    figures = oscillator_post.measure(oscillator_run(write_run, swing1=swing1, swing2=swing2, under=0.1,
+                                                     low2=0.04))
+    assert figures["swing_pct"] == pytest.approx(100 * min(swing1, swing2 - 0.04) / 0.38, rel=1e-4)
+
+
+def test_oscillator_with_a_stuck_plate_fails(write_run):
+    folder = oscillator_run(write_run)
+    wave = read_wrdata(f"{folder}/oscillator.dat", ["vin", "vlo", "clk", "ring", "p1", "p2"])
+    wave["p2"] = np.full_like(wave["time"], 0.38)
+    write_run("oscillator.dat", wave)
+    with pytest.raises(WaveformError, match="no whole period"):
+        oscillator_post.measure(folder)
 
 
 def test_oscillator_counts_a_glitching_restorer(write_run):
@@ -285,3 +324,145 @@ def test_startup_on_a_ramp_longer_than_the_run_reports_no_pin(write_run):
     figures = startup_post.start_figures(wave, 0.0, 1.1e-3, edge_length=1e-3)
     assert "pin_min_v" not in figures
     assert figures["t_vout_us"] == pytest.approx(400.0, abs=0.1)
+
+
+# DEVICE VOLTAGES
+
+PAIR = os.path.join(CASES, "device_pair.spice")
+
+
+def pair_wave(a, b, c, vout, spike=0.0):
+    time = np.linspace(0, 10e-6, 1001)
+    wave = {"time": time}
+    for name, level in {"a": a, "b": b, "c": c, "vout": vout}.items():
+        wave[name] = np.full_like(time, level)
+    # a 10 ns rise of c late in the run
+    wave["c"][900] += spike
+    return wave
+
+
+def test_device_voltage_reads_the_netlist():
+    assert device_voltage.read_devices(PAIR) == [("xmn", "a", "b", "vss", "vss"), ("xmp", "c", "a", "vout", "vout")]
+
+
+def test_device_voltage_reads_the_core():
+    devices = device_voltage.read_devices()
+    assert len(devices) == 25
+    assert ("xmpa4", "a4", "b4", "vout", "vout") in devices
+    nets = {net for device in devices for net in device[1:]}
+    assert nets <= set(device_voltage.CORE_NETS) | {"vin", "vout", "vss"}
+
+
+def test_device_voltage_known_answer_pmos_gate_nmos_drain():
+    # xmn: Vgs 0.5, Vgd 0.5, Vds 1.0; xmp: Vgs 1.5, Vgd 1.0, Vds 0.5
+    figures, devices = device_voltage.device_figures(pair_wave(1.0, 0.5, 2.0, 2.5), device_voltage.read_devices(PAIR))
+    assert figures == {"gate_max_v": pytest.approx(1.5), "vds_max_v": pytest.approx(1.0)}
+    assert devices == {"gate_max_v": "xmp", "vds_max_v": "xmn"}
+
+
+def test_device_voltage_known_answer_nmos_gate_pmos_drain():
+    # xmn: Vgs 1.2, Vgd 0.6; xmp: Vgs 0.1, Vgd 0.2 and Vds 0.3, then 1.1 for one sample as c rises
+    figures, devices = device_voltage.device_figures(pair_wave(0.6, 1.2, 0.4, 0.7, spike=-0.8),
+                                                     device_voltage.read_devices(PAIR))
+    assert figures == {"gate_max_v": pytest.approx(1.2), "vds_max_v": pytest.approx(1.1)}
+    assert devices == {"gate_max_v": "xmn", "vds_max_v": "xmp"}
+
+
+def test_device_voltage_takes_the_drain_side_of_the_gate():
+    # xmp: Vgs 0.2 but Vgd 1.4
+    figures, devices = device_voltage.device_figures(pair_wave(1.0, 0.9, -0.4, 1.2), device_voltage.read_devices(PAIR))
+    assert figures["gate_max_v"] == pytest.approx(1.4)
+    assert devices["gate_max_v"] == "xmp"
+
+
+def test_device_voltage_without_a_net_fails():
+    wave = pair_wave(1.0, 0.5, 2.0, 2.5)
+    del wave["b"]
+    with pytest.raises(WaveformError, match="net b"):
+        device_voltage.device_figures(wave, device_voltage.read_devices(PAIR))
+
+
+def test_device_voltage_without_a_netlist_fails(tmp_path):
+    with pytest.raises(WaveformError, match="no such"):
+        device_voltage.read_devices(str(tmp_path / "none.spice"))
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt empty a b\nr1 a b 1k\n.ends empty\n")
+    with pytest.raises(WaveformError, match="no MOS"):
+        device_voltage.read_devices(str(empty))
+
+
+# RETURN
+
+def core_nets(time, a4=1.6, b4=2.0, s3=1.2):
+    nets = {name: np.full_like(time, 0.3) for name in device_voltage.CORE_NETS}
+    nets.update({"a4": np.full_like(time, a4), "b4": np.full_like(time, b4), "s3": np.full_like(time, s3)})
+    return nets
+
+
+def return_run(write_run, dropout=0.0, slope=-20.0, length=None, source=None, clock=True, ripple=5e-3):
+    back = 70e-6 + dropout
+    event = back if dropout else 20e-6
+    length = length or event + 400e-6
+    time = np.linspace(0, length, int(round(length / 10e-9)) + 1)
+    if source is None:
+        if dropout:
+            source = np.interp(time, [0, 20e-6, 70e-6, back, back + 50e-6, 1], [0.6, 0.6, 0.0, 0.0, 0.4, 0.4])
+        else:
+            source = np.interp(time, [0, 20e-6, 70e-6, 1], [0.6, 0.6, 0.35, 0.35])
+    # 5 uA from 10 us before the window on, 20 uA before
+    ipin = np.where(time >= event + 290e-6, 5e-6, 20e-6)
+    # a ripple at the clock around a linear drift, which tilts a line fitted to the samples by 0.4 mV
+    # across the window at 5 mV
+    vout = 2.0 + slope * (time - event) + ripple * np.sin(2 * np.pi * 230e3 * (time - event - 300e-6) + 1.0)
+    columns = {"time": time, "source": source, "vin": 0.9 * source, "vout": vout, "ipin": ipin}
+    columns.update(core_nets(time))
+    if clock:
+        columns["p1"] = trapezoid(time, 230e3, 0.0, 0.9 * source, 20e-9, delay=0.7e-6)
+    # a4 rises to 2.8 V for one sample, 1.6 V above s3
+    columns["a4"][len(time) // 2] = 2.8
+    return write_run("return.dat", columns)
+
+
+@pytest.mark.parametrize("dropout", [0.0, 250e-6])
+def test_return_known_answer(write_run, dropout):
+    figures = return_post.measure(return_run(write_run, dropout=dropout))
+    assert figures["ipin_ua"] == pytest.approx(5.0, rel=1e-6)
+    assert figures["pin_v"] == pytest.approx(0.9 * (0.4 if dropout else 0.35), rel=1e-6)
+    assert figures["vout_drift_mv"] == pytest.approx(-2.0, rel=1e-2)
+    assert figures["vout_v"] == pytest.approx(2.0 - 20.0 * 350e-6, abs=1e-5)
+    assert figures["stage4_max_v"] == pytest.approx(1.6)
+    # the same rise puts 1.6 V across the gate of xmnb4 and the channel of xmna4
+    assert figures["gate_max_v"] == pytest.approx(1.6)
+    assert figures["vds_max_v"] == pytest.approx(1.6)
+
+
+def test_return_reports_a_rising_vout(write_run):
+    assert return_post.measure(return_run(write_run, slope=20.0))["vout_drift_mv"] == pytest.approx(2.0, rel=1e-2)
+
+
+def test_return_without_a_clock_fits_the_samples(write_run):
+    figures = return_post.measure(return_run(write_run, clock=False, ripple=0.0))
+    assert figures["vout_drift_mv"] == pytest.approx(-2.0, rel=1e-4)
+
+
+def test_return_that_ended_early_fails(write_run):
+    with pytest.raises(WaveformError, match="ended"):
+        return_post.measure(return_run(write_run, length=400e-6))
+
+
+def test_return_without_a_step_fails(write_run):
+    time = np.linspace(0, 420e-6, 42001)
+    with pytest.raises(WaveformError, match="never steps"):
+        return_post.measure(return_run(write_run, source=np.full_like(time, 0.6)))
+
+
+def test_return_that_never_comes_back_fails(write_run):
+    time = np.linspace(0, 420e-6, 42001)
+    source = np.interp(time, [0, 20e-6, 70e-6, 1], [0.6, 0.6, 0.0, 0.0])
+    with pytest.raises(WaveformError, match="never returns"):
+        return_post.measure(return_run(write_run, source=source))
+
+
+def test_return_fails_without_its_file(tmp_path):
+    with pytest.raises(WaveformError):
+        return_post.measure(str(tmp_path))
