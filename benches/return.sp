@@ -7,8 +7,9 @@ MALUP return of a weaker source to a full store
 * With dropout = 0 the source steps from vdd to after over 50 us from 20 us. Otherwise it falls
 * to 0 V over those 50 us, stays there for the dropout and returns to after with a 50 us edge. The
 * second source cancels the first during the dropout and is 0 V throughout a step, where its
-* times past 70 us only need to increase.
-.param drop = {dropout > 0 ? -after : 0}
+* times past 70 us only need to increase. The drop is written as 0 - after because ngspice reads
+* a negated name after the ? of a conditional as positive.
+.param drop = {dropout > 0 ? 0 - after : 0}
 .param back = {70u + max(dropout, 1u)}
 .param event = {dropout > 0 ? back : 20u}
 vsrc src mid pwl(0 {vdd} 20u {vdd} 70u {after})

@@ -2,6 +2,7 @@ import os
 
 import numpy as np
 
+from device_voltage import CORE_NETS, core_voltages
 from waveform import WaveformError, average, crossings, first_reach, interval_averages, main, read_wrdata, span
 
 TARGET = 0.9            # V on vout
@@ -101,11 +102,13 @@ def start_figures(wave, edge_start, run_length, edge_length=EDGE_LENGTH):
 
 
 def measure(directory):
-    wave = read_wrdata(os.path.join(directory, "startup.dat"), ["vin", "vout", "clk", "iout", "iref"])
+    wave = read_wrdata(os.path.join(directory, "startup.dat"), ["vin", "vout", "clk", "iout", "iref"] + CORE_NETS)
     # a slow ramp outside CI sets both deck parameters
     edge = float(os.environ.get("SIGNOFF_EDGE", EDGE_LENGTH))
     length = float(os.environ.get("SIGNOFF_RUNTIME", RUN_LENGTH))
-    return start_figures(wave, EDGE_START, length, edge)
+    figures = start_figures(wave, EDGE_START, length, edge)
+    figures.update(core_voltages(wave))
+    return figures
 
 
 if __name__ == "__main__":

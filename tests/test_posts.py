@@ -74,6 +74,13 @@ def test_post_script_exits_non_zero_on_a_missing_run(tmp_path, monkeypatch, caps
 
 # STARTUP
 
+def with_core(columns, **levels):
+    """Adds the core's nets at 0.3 V, or at the given levels."""
+    time = columns["time"]
+    for name in device_voltage.CORE_NETS:
+        columns.setdefault(name, np.full_like(time, levels.get(name, 0.3)))
+    return columns
+
 def startup_run(write_run, dip=0.0, iref_sag=1.0):
     time = np.linspace(0, 500e-6, 50001)
     pin = np.minimum(time / 50e-6, 1.0) * 0.4 - 0.05 * (time > 60e-6)
@@ -84,8 +91,9 @@ def startup_run(write_run, dip=0.0, iref_sag=1.0):
     iref = 10e-9 * np.clip(time / 15e-6, 0, 1) * np.where((time > 100e-6) & (time < 120e-6), iref_sag, 1.0)
     # 1 uA while vout climbs from 0.3 to 0.6 V, 5 uA before and after
     iout = np.where((vout >= 0.3) & (vout <= 0.6), 1e-6, 5e-6)
-    return write_run("startup.dat", {"time": time, "vin": pin, "vout": vout, "clk": clock, "iout": iout,
-                                     "iref": iref})
+    # a4 at 1.9 V puts 1.9 V across xmpa4 and the gate of xmpb4 while vout is still at 0 V
+    return write_run("startup.dat", with_core({"time": time, "vin": pin, "vout": vout, "clk": clock, "iout": iout,
+                                               "iref": iref}, a4=1.9))
 
 
 def test_startup_known_answer(write_run):
@@ -101,6 +109,8 @@ def test_startup_known_answer(write_run):
     assert figures["missed_periods"] == 0
     assert figures["vout_first_period_mv"] == pytest.approx(0.0, abs=1e-6)
     assert figures["iout_rise_na"] == pytest.approx(1000.0, rel=1e-3)
+    assert figures["gate_max_v"] == pytest.approx(1.9)
+    assert figures["vds_max_v"] == pytest.approx(1.9)
 
 
 def test_startup_measures_a_fall(write_run):
@@ -115,9 +125,9 @@ def test_startup_ignores_a_fall_below_the_simulator_resolution(write_run):
     vout = np.full_like(time, 0.5) - 0.5e-6 * (time > 100e-6)
     vout[-1] = 0.95
     clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
-    folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": vout,
-                                       "clk": clock, "iout": np.full_like(time, 1e-6),
-                                       "iref": np.full_like(time, 1e-8)})
+    folder = write_run("startup.dat", with_core({"time": time, "vin": np.full_like(time, 0.4), "vout": vout,
+                                                 "clk": clock, "iout": np.full_like(time, 1e-6),
+                                                 "iref": np.full_like(time, 1e-8)}))
     assert startup_post.measure(folder)["vout_fall_mv"] == 0.0
 
 
@@ -125,9 +135,9 @@ def test_startup_counts_missed_periods(write_run):
     time = np.linspace(0, 300e-6, 30001)
     clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
     clock[(time > 100e-6) & (time < 116e-6)] = 0.0
-    folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4),
-                                       "vout": time / 300e-6, "clk": clock, "iout": np.full_like(time, 1e-6),
-                                       "iref": np.full_like(time, 1e-8)})
+    folder = write_run("startup.dat", with_core({"time": time, "vin": np.full_like(time, 0.4),
+                                                 "vout": time / 300e-6, "clk": clock, "iout": np.full_like(time, 1e-6),
+                                                 "iref": np.full_like(time, 1e-8)}))
     figures = startup_post.measure(folder)
     assert figures["missed_periods"] == 1
     assert figures["vout_reached"] == 1.0
@@ -137,9 +147,9 @@ def test_startup_counts_missed_periods(write_run):
 def startup_short_of_target(write_run, length):
     time = np.linspace(0, length, int(length / 10e-9) + 1)
     clock = trapezoid(time, 250e3, 0.0, 0.4, 20e-9, delay=10e-6) * (time >= 10e-6)
-    return write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": 0.8 * time / length,
-                                     "clk": clock, "iout": np.full_like(time, 1e-6),
-                                       "iref": np.full_like(time, 1e-8)})
+    return write_run("startup.dat", with_core({"time": time, "vin": np.full_like(time, 0.4), "vout": 0.8 * time / length,
+                                               "clk": clock, "iout": np.full_like(time, 1e-6),
+                                               "iref": np.full_like(time, 1e-8)}))
 
 
 def test_startup_that_never_reaches_the_target_reports_the_whole_run(write_run):
@@ -155,9 +165,9 @@ def test_startup_that_ended_early_fails(write_run):
 
 def test_startup_without_a_clock_fails(write_run):
     time = np.linspace(0, 100e-6, 1001)
-    folder = write_run("startup.dat", {"time": time, "vin": np.full_like(time, 0.4), "vout": 0 * time,
-                                       "clk": 0.1 * np.sin(2 * np.pi * 1e5 * time) + 0.2,
-                                       "iout": np.full_like(time, 1e-6), "iref": np.full_like(time, 1e-8)})
+    folder = write_run("startup.dat", with_core({"time": time, "vin": np.full_like(time, 0.4), "vout": 0 * time,
+                                                 "clk": 0.1 * np.sin(2 * np.pi * 1e5 * time) + 0.2,
+                                                 "iout": np.full_like(time, 1e-6), "iref": np.full_like(time, 1e-8)}))
     with pytest.raises(WaveformError):
         startup_post.measure(folder)
 
@@ -277,8 +287,13 @@ def restart_run(write_run, left=1e-3, lift=0.0):
     # a lift while Vin returns, drained again before the clock starts
     vout = vout + lift * np.interp(time, [0, back, back + 50e-6, 390e-6, 1], [0, 0, 1, 0, 0])
     iref = 10e-9 * np.clip((time - back) / 15e-6, 0, 1)
-    return write_run("restart.dat", {"time": time, "source": source, "vin": pin, "vout": vout, "clk": clock,
-                                     "iout": np.full_like(time, 1e-6), "iref": iref})
+    # the clamps' gate is pumped below vss by the dropout, recovers to -0.1 V and follows Vin up to 0.2 V
+    clamp = np.interp(time, [0, 70e-6, back, back + 50e-6, 1], [0.0, -0.4, -0.1, 0.2, 0.38])
+    columns = with_core({"time": time, "source": source, "vin": pin, "vout": vout, "clk": clock,
+                         "iout": np.full_like(time, 1e-6), "iref": iref, "clamp": clamp})
+    # b3 at 1.9 V, 1.6 V above a3 and s3, until the dropout
+    columns["b3"] = np.where(time < 70e-6, 1.9, 0.3)
+    return write_run("restart.dat", columns)
 
 
 def test_restart_known_answer(write_run):
@@ -290,6 +305,11 @@ def test_restart_known_answer(write_run):
     assert figures["t_ref_us"] == pytest.approx(13.5, abs=0.1)
     assert figures["vout_left_mv"] == pytest.approx(1.0, abs=1e-3)
     assert figures["vout_fall_mv"] == 0.0
+    assert figures["clamp_return_v"] == pytest.approx(-0.1, abs=1e-4)
+    assert figures["clamp_edge_pct"] == pytest.approx(100 * 0.2 / 0.38, rel=1e-3)
+    # taken over the whole run, the dropout too
+    assert figures["gate_max_v"] == pytest.approx(1.6)
+    assert figures["vds_max_v"] == pytest.approx(1.6)
 
 
 def test_restart_sees_a_lift_that_drains_before_the_clock(write_run):
@@ -306,9 +326,17 @@ def test_restart_that_did_not_empty_vout_fails(write_run):
 def test_restart_without_a_return_fails(write_run):
     time = np.linspace(0, 100e-6, 1001)
     flat = np.full_like(time, 0.4)
-    folder = write_run("restart.dat", {"time": time, "source": flat, "vin": flat, "vout": flat, "clk": flat,
-                                       "iout": flat, "iref": flat})
+    folder = write_run("restart.dat", with_core({"time": time, "source": flat, "vin": flat, "vout": flat, "clk": flat,
+                                                 "iout": flat, "iref": flat, "clamp": flat}))
     with pytest.raises(WaveformError, match="never drops"):
+        restart_post.measure(folder)
+
+
+def test_restart_without_the_clamp_gate_fails(write_run):
+    folder = restart_run(write_run)
+    wave = read_wrdata(f"{folder}/restart.dat", ["source", "vin", "vout", "clk", "iout", "iref"] + device_voltage.CORE_NETS)
+    write_run("restart.dat", wave)
+    with pytest.raises(WaveformError, match="no vector clamp"):
         restart_post.measure(folder)
 
 
