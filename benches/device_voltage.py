@@ -24,7 +24,12 @@ def read_devices(path=CORE):
     devices = []
     for line in text.splitlines():
         fields = line.split(";")[0].split()
-        if len(fields) >= 6 and fields[0][0].lower() == "x" and re.search(r"[np]mos", fields[5], re.I):
+        if not fields or fields[0][0].lower() != "x":
+            continue
+        models = [index for index, field in enumerate(fields) if re.fullmatch(r"\w*[np]mos\w*", field, re.I)]
+        if models and models[0] != 5:
+            raise WaveformError(f"{path}: unparsed MOS instance: {' '.join(fields)}")
+        if models:
             devices.append(tuple(field.lower() for field in fields[:5]))
     if not devices:
         raise WaveformError(f"{path}: no MOS instance")

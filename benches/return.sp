@@ -21,9 +21,9 @@ vmeter vout nload 0
 bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 
 * FULL STORE, PUMP RUNNING
-* The stages start in the pattern of the settled benches, with the pin below the source by about
-* 2 uA and the four steps shared equally up to vfull. The drive, the ring and the plate clamps'
-* gate start as in the settled benches.
+* The stages start in the pattern of the settled benches, with the pin 2 uA across 20 kohm below
+* the source and the four steps shared equally up to vfull. The drive, the ring and the plate
+* clamps' gate start as in the settled benches.
 .param vpin = {vdd - 20k * 2u}
 .param vstep = {(vfull - vpin) / 4}
 .ic v(vin)={vpin} v(vout)={vfull}

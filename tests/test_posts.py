@@ -410,6 +410,13 @@ def test_device_voltage_without_a_net_fails():
         device_voltage.device_figures(wave, device_voltage.read_devices(PAIR))
 
 
+def test_device_voltage_with_a_short_instance_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt garbled a b c\nxm1 a b c sg13_lv_nmos w=1u l=1u\n.ends garbled\n")
+    with pytest.raises(WaveformError, match="unparsed"):
+        device_voltage.read_devices(str(garbled))
+
+
 def test_device_voltage_without_a_netlist_fails(tmp_path):
     with pytest.raises(WaveformError, match="no such"):
         device_voltage.read_devices(str(tmp_path / "none.spice"))
