@@ -3,11 +3,12 @@ import os
 import numpy as np
 
 from device_voltage import CORE_NETS, core_voltages
-from startup_post import EDGE_LENGTH, start_figures
-from waveform import WaveformError, main, read_wrdata
+from startup_post import start_figures
+from waveform import WaveformError, crossings, main, read_wrdata
 
 EMPTY = 0.05            # V on vout, below which the load has emptied it
 RUN_LENGTH = 1.1e-3     # s after the return edge, where the deck stops if vout never reaches 0.9 V
+MIN_PIN = 0.1           # V, below which the clamps' gate is not taken as a share of the pin
 
 
 def return_edge(time, source):
@@ -31,13 +32,15 @@ def measure(directory):
     figures["vout_left_mv"] = 1e3 * left
 
     # PLATE CLAMPS
-    # The pin is near 0 V as the return edge starts, so the gate is given as a share of the pin
-    # only where the edge ends.
-    top = back + EDGE_LENGTH
-    if time[-1] < top:
-        raise WaveformError(f"the run ended at {time[-1] * 1e6:.1f} us, inside the return edge")
+    # The pin is near 0 V as the return edge starts, so the gate's share of the pin is taken as the
+    # largest while the drive still holds the plates, where the pin has risen above MIN_PIN.
     figures["clamp_return_v"] = float(np.interp(back, time, wave["clamp"]))
-    figures["clamp_edge_pct"] = 100 * float(np.interp(top, time, wave["clamp"]) / np.interp(top, time, wave["vin"]))
+    release = crossings(time, wave["p1"] - 0.5 * wave["vin"], 0.0, +1)
+    release = release[release > back]
+    held = (time >= back) & (time <= (release[0] if len(release) else time[-1])) & (wave["vin"] > MIN_PIN)
+    if not np.any(held):
+        raise WaveformError(f"the pin never rises above {MIN_PIN} V before the first plate edge")
+    figures["clamp_held_pct"] = 100 * float(np.max(wave["clamp"][held] / wave["vin"][held]))
 
     figures.update(core_voltages(wave))
     return figures

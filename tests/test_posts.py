@@ -287,10 +287,11 @@ def restart_run(write_run, left=1e-3, lift=0.0):
     # a lift while Vin returns, drained again before the clock starts
     vout = vout + lift * np.interp(time, [0, back, back + 50e-6, 390e-6, 1], [0, 0, 1, 0, 0])
     iref = 10e-9 * np.clip((time - back) / 15e-6, 0, 1)
-    # the clamps' gate is pumped below vss by the dropout, recovers to -0.1 V and follows Vin up to 0.2 V
-    clamp = np.interp(time, [0, 70e-6, back, back + 50e-6, 1], [0.0, -0.4, -0.1, 0.2, 0.38])
+    # the clamps' gate is pumped below vss by the dropout, recovers to -0.1 V, follows Vin up to 0.3 V,
+    # sags to 0.1 V as the plates start at 400 us and then rises to the pin, which no longer counts
+    clamp = np.interp(time, [0, 70e-6, back, back + 50e-6, 400e-6, 450e-6, 1], [0.0, -0.4, -0.1, 0.3, 0.1, 0.38, 0.38])
     columns = with_core({"time": time, "source": source, "vin": pin, "vout": vout, "clk": clock,
-                         "iout": np.full_like(time, 1e-6), "iref": iref, "clamp": clamp})
+                         "iout": np.full_like(time, 1e-6), "iref": iref, "clamp": clamp, "p1": clock})
     # b3 at 1.9 V, 1.6 V above a3 and s3, until the dropout
     columns["b3"] = np.where(time < 70e-6, 1.9, 0.3)
     return write_run("restart.dat", columns)
@@ -306,7 +307,7 @@ def test_restart_known_answer(write_run):
     assert figures["vout_left_mv"] == pytest.approx(1.0, abs=1e-3)
     assert figures["vout_fall_mv"] == 0.0
     assert figures["clamp_return_v"] == pytest.approx(-0.1, abs=1e-4)
-    assert figures["clamp_edge_pct"] == pytest.approx(100 * 0.2 / 0.38, rel=1e-3)
+    assert figures["clamp_held_pct"] == pytest.approx(100 * 0.3 / 0.38, rel=1e-3)
     # taken over the whole run, the dropout too
     assert figures["gate_max_v"] == pytest.approx(1.6)
     assert figures["vds_max_v"] == pytest.approx(1.6)
