@@ -46,15 +46,16 @@ def device_figures(wave, devices):
             raise WaveformError(f"no waveform of net {name}")
         return wave[name]
 
-    gate, drain = (0.0, ""), (0.0, "")
-    for name, d, g, s, b in devices:
-        oxide = max(np.max(np.abs(net(g) - net(s))), np.max(np.abs(net(g) - net(d))))
-        channel = np.max(np.abs(net(d) - net(s)))
-        if oxide > gate[0]:
-            gate = (float(oxide), name)
-        if channel > drain[0]:
-            drain = (float(channel), name)
-    return {"gate_max_v": gate[0], "vds_max_v": drain[0]}, {"gate_max_v": gate[1], "vds_max_v": drain[1]}
+    worst_gate, worst_channel = (0.0, ""), (0.0, "")
+    for name, drain, gate, source, _ in devices:
+        oxide = max(np.max(np.abs(net(gate) - net(source))), np.max(np.abs(net(gate) - net(drain))))
+        channel = np.max(np.abs(net(drain) - net(source)))
+        if oxide > worst_gate[0]:
+            worst_gate = (float(oxide), name)
+        if channel > worst_channel[0]:
+            worst_channel = (float(channel), name)
+    return ({"gate_max_v": worst_gate[0], "vds_max_v": worst_channel[0]},
+            {"gate_max_v": worst_gate[1], "vds_max_v": worst_channel[1]})
 
 
 def core_voltages(wave, path=CORE):
