@@ -13,10 +13,10 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 * EXPECTED STEADY STATE
 * The ring's frequency follows the pin, so the macro starts near its tt steady state, with the
 * reference and the ring bias at their operating point. The clock rows judge a running pump, so
-* vout starts low enough that it stays below the output limit for the whole run: at most 1.55 V
-* at 0.40 V and 0.75 V at 0.60 V. Above 0.40 V the pin then sags by 50 to 150 mV while the pump
+* vout starts low enough that it stays below the output limit for the whole run: at most 1.50 V
+* at 0.40 V and 0.75 V at 0.60 V. Above 0.40 V the pin then sags by 100 to 200 mV while the pump
 * charges vout, as it does in every burst of the limit's skip mode.
-.param from_below = 0 vtop = {3.15 - 4 * vdd}
+.param from_below = 0 vtop = {3.0 - 3.75 * vdd}
 .include benches/steady_state.inc
 
 .save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.p1) v(xdut.p2)

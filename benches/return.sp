@@ -20,10 +20,12 @@ cload vout 0 100p
 vmeter vout nload 0
 bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 
-* FULL STORE, PUMP RUNNING
+* FULL STORE, PUMP HELD
 * The stages start in the pattern of the settled benches, with the pin 2 uA across 20 kohm below
-* the source and the four steps shared equally up to vfull. The drive, the ring and the plate
-* clamps' gate start as in the settled benches.
+* the source and the four steps shared equally up to vfull. A full store sits above the output
+* limit, so the drive starts held with both plates low and full high; an operating point that
+* contradicts the limit fails and starts the run from zero. The ring and the plate clamps' gate
+* start as in the settled benches.
 .param vpin = {vdd - 20k * 2u}
 .param vstep = {(vfull - vpin) / 4}
 .ic v(vin)={vpin} v(vout)={vfull}
@@ -32,8 +34,9 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 + v(xdut.xcore.a3)={vpin + 2 * vstep} v(xdut.xcore.a4)={vpin + 3 * vstep}
 + v(xdut.xcore.b1)={vpin + vstep} v(xdut.xcore.b2)={vpin + 2 * vstep}
 + v(xdut.xcore.b3)={vpin + 3 * vstep} v(xdut.xcore.b4)={vfull}
-+ v(xdut.p1)=0 v(xdut.p2)={vpin}
-+ v(xdut.xdrv.run)={vpin} v(xdut.xdrv.idle)=0 v(xdut.xdrv.bkt)=0 v(xdut.xdrv.rst)=0
++ v(xdut.p1)=0 v(xdut.p2)=0
++ v(xdut.xdrv.run)=0 v(xdut.xdrv.idle)={vpin} v(xdut.xdrv.bkt)=0 v(xdut.xdrv.rst)=0
++ v(xdut.full)={vpin} v(xdut.xlim.fullb)=0
 + v(xdut.xdrv.clamp)=0
 + v(xdut.xosc.ring1)=0 v(xdut.xosc.ring2)={vpin} v(xdut.xosc.ring3)=0
 + v(xdut.xosc.ring4)={vpin} v(xdut.xosc.ring5)={vpin}

@@ -131,9 +131,10 @@ def main(selected):
         values = {table_name: float(np.interp(when, wave["time"], wave[vector])) for table_name, vector in NODES}
         states.append((point, (when, drift, mode, values)))
         print(f"{name(point)}: {mode}, vout {values['vout']:.4f} V, drift {drift * 1e3:+.2f} mV")
+    # The points that did settle are written even when others failed, so a rerun can start from them.
+    record.write(TABLE, table(states))
     if failed:
         raise RuntimeError("; ".join(failed))
-    record.write(TABLE, table(states))
 
 
 if __name__ == "__main__":
