@@ -9,7 +9,7 @@ BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all demo sim test unit signoff layout core-picture phase-gap bench-times well-bias crossings
+.PHONY: all demo sim test unit signoff layout core-picture phase-gap bench-times well-bias crossings settle
 
 all: test
 
@@ -66,3 +66,7 @@ core-picture: layout
 # OUTSIDE CI
 crossings: $(VENV)/bin/python
 	python benches/crossings.py
+
+# long runs that rewrite the settled-start table benches/steady_state_table.inc
+settle: $(VENV)/bin/python layout
+	python benches/settle.py
