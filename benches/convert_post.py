@@ -6,7 +6,7 @@ from waveform import (WaveformError, average, crossings, interval_averages, main
                       require_length, whole_periods)
 
 LEAD_IN = 20e-6         # s left for the start, which the settled table puts within a millivolt
-LEAST_PERIODS = 8
+LEAST_PERIODS = 6
 
 
 def drift(time, vout, edges):

@@ -234,10 +234,15 @@ run in the last column.
        chgtol put the step-control floors at 1e-12 and 6e-11 A, far above
        the nanoampere currents, so the step never shrinks before an edge.
        The tight options bring both floors near 1e-13 A and stay; a looser
-       chgtol (3e-17) saved nothing on convert. The CPU time was cut
-       instead: convert runs 0.25 ms from a start below every corner's
-       steady state, the oscillator bench 42 us from the reference's own
-       operating point, and reltol is 3e-4.
+       chgtol (3e-17) saved nothing on convert. A second look with a
+       probe of every Newton iteration found no single device: the solve
+       that takes an edge in one 50 ns step overshoots first at the
+       restorer's output and then at the drive's clkb, s1, c1 and u1, and
+       three attempts with 10 to 30 fF on those nodes or on every inner
+       node still stopped within 3 us at ff_hot (doc/failures.md). The CPU
+       time was cut instead: convert runs 0.1 ms from a settled start (R22),
+       the oscillator bench 42 us from the reference's own operating
+       point, and reltol is 3e-4 (1e-3 stopped at ff_hot).
      - .ci/run prints its wall and CPU time. The clean-clone .ci/run of
        commit 63359dc, with the tracking ring and the plate clamps, took
        1317 s of wall time and 118.3 CPU-minutes on 8 cores while the
@@ -347,3 +352,91 @@ Cases of a second reading of the plan
        stays closed until the clock has run. The row stays open at ss_cold
        with its figure. The 10 ms ramp at tt (doc/crossings.md) shows no
        fall, and Vout passes 0.9 V 8.03 ms after the ramp starts.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R20
+     - The top stage latches whenever the store sits above what the input
+       can reach: tt, unloaded, the source stepped from 0.60 to 0.40 V with
+       vout at 2.92 V draws 4.28 uA at a pin of 0.314 V, and a 250 us
+       dropout at ff_hot with vout at 2.74 V draws 15.5 uA.
+     - serious
+     - The output limit malup_lim: two long diode-connected PMOS and a
+       short comparator PMOS from vout into four series units of the
+       oscillator's bias diode, a first stage with a mirrored pull-up, and
+       a Schmitt pull-up for the hysteresis. Its full output forces the
+       clock detector's idle node to vin, so the drive closes the same hold
+       as before the first clock period, and the pump resumes from the rest
+       that start-up leaves once vout falls below the lower threshold.
+     - The return bench (benches/return.sp), rows return_step and
+       return_dropout at every corner. Without the limit it reproduces the
+       case: 4.283 uA at a pin of 0.3143 V and vout 2.750 V at tt, and case
+       (b) latched at every corner from a 1.95 V store (7.64 uA at ff_hot).
+       With the limit: RETURN_RESULT
+   * - R21
+     - Nothing bounds vout: unloaded at 0.60 V it reaches 2.70 V at ff_hot
+       and 2.92 V at tt.
+     - serious
+     - The output limit of R20.
+     - vout_max_unloaded (convert at 0.60 V, unloaded, every corner):
+       1.824 V at tt, 1.862 V at ss_cold and 1.938 V at ff_hot (clean-clone CI run, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
+       return benches (gate_oxide_*, drain_source_*) judge every core MOS
+       against the SG13G2 Process Specification, sections 2.1 and 2.2
+       (VGS at most 1.65 V, BVDSS at least 2.0 V NMOS and 2.2 V PMOS):
+       at most 0.96 V on any gate and 0.96 V drain to source, on stage 2 at ss_cold in the return step (clean-clone CI run, extracted core). Without the limit the latched case of R20 put
+       0.77 V across the stage-4 devices, inside the ratings, so the
+       reading that the ratings are exceeded is not borne out.
+   * - R22
+     - The figures of record are bounds: convert starts below every
+       corner's steady state and reads a 0.25 ms window while vout still
+       rises 5 to 27 mV.
+     - serious
+     - Each loaded point of the convert rows starts from a committed table
+       (benches/steady_state_table.inc) made by ``make settle`` from long
+       runs of the same deck at the same corner; the deck finds its
+       temperature in a zero-length run and picks the entry. The window is
+       80 us after a 20 us lead-in. Unloaded, the limit cycles the pump in
+       about 50 us, and the window spans whole limit cycles.
+     - convert prints vout_drift_mv, the signed drift from a straight line
+       through clock-period (or limit-cycle) averages; rows settled_400,
+       settled_350 and settled_unloaded hold it within 1 mV.
+       Clean-clone CI run (extracted core): -0.22 to +0.15 mV at
+       every loaded point; at tt the settled figures are vout 1.7438 V and
+       64.1% efficiency at 200 nA, where the bound before was 1.669 V and
+       50.5%. Unloaded at 0.40 V the limit cycles the pump every 37 to 50
+       us and the input power over four whole cycles is 206 nW, but the
+       cycle averages of vout scatter by about 2 mV, so settled_unloaded
+       reads +2.0 mV and stays open (signoff/pending).
+   * - R23
+     - clock_swing counts the plates' undershoot below vss and reads 118 to
+       130%.
+     - minor
+     - The swing is taken between the settled high and low levels of each
+       half period (the median of its middle half).
+     - clock_swing at 0.35 and 0.60 V, every corner: 95.8% at ss_cold, 0.35 V to 100.8% at ss_cold, 0.60 V (clean-clone CI run), where it read 118 to 130%.
+   * - R24
+     - The plate clamps' gate net has no floor device and kick forward-biases
+       its n+ junctions at ff_hot, 0.60 V.
+     - minor
+     - None yet for the re-arm; the drive is not drawn, so its guard ring
+       is owed with its layout.
+     - The restart bench prints clamp_return_v and clamp_held_pct, the
+       largest share of the pin that the clamps' gate reaches while the
+       drive holds the plates: 81% at ff_hot and 59% at tt, but
+       10.6% at ss_cold, where the gate is still at -0.33 V when vin
+       returns (clean-clone CI run). The clamps are not re-armed at ss_cold,
+       which stays open (signoff/pending). The kick node's junction
+       current at ff_hot, 0.60 V (PSP operating-point ijs and ijd of
+       xkickfloor and xkickpass, one-off oscillator run, schematic drive):
+       peak 4.42 nA and mean 9.3 pA unloaded, peak 1.26 nA and mean 5.9 pA
+       at 200 nA, with kick from -0.51 to +0.33 V.

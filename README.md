@@ -6,19 +6,27 @@ of load. Everything, the clock included, runs from the input pin, so the macro s
 from the rest of the chip. A four-stage cross-coupled pump with 14 pF MIM flying capacitors is
 clocked by a current-starved ring oscillator, which a subthreshold beta-multiplier reference biases.
 A self-timed break-before-make drive sets the two pump phases, and a start-up hold keeps both plates
-low until the ring runs, with clamps that hold them at vss while the supply is too low for the drive. The pump core is drawn (layout/malup_core.py) and every row simulates its
-extracted netlist.
+low until the ring runs, with clamps that hold them at vss while the supply is too low for the drive.
+An output limit watches vout and closes the same hold above about 1.77 to 1.91 V, so vout stays
+below 2.0 V and the top stage cannot latch when the source weakens under a full store. The pump
+core is drawn (layout/malup_core.py) and every row simulates its extracted netlist.
 
 ```
  vin ──────┬────────────────┬──────────────────┬───────────────────┐
            │                │                  │                   │
      ┌─────┴─────┐ vlo ┌────┴──────┐ clk ┌─────┴──────┐ gates ┌────┴─────────┐
-     │ malup_ref ├────►│ malup_osc ├────►│ malup_drv  ├──────►│ malup_core   ├──► vout
-     │ rhigh     │     │ 5-stage   │     │ self-timed │  (4)  │ final inv.,  │
-     │ filter,   ├────►│ starved   │     │ break-     │       │ 4 stages,    │
-     │ beta mult.│ibias│ ring,     │     │ before-make│       │ 8 x 14 pF,   │
-     └───────────┘     │ Schmitt   │     │ hold, rest │       │ 70 pF on vin │
-                       └───────────┘     └────────────┘       └──────────────┘
+     │ malup_ref ├────►│ malup_osc ├────►│ malup_drv  ├──────►│ malup_core   ├──┬──► vout
+     │ rhigh     │     │ 5-stage   │     │ self-timed │  (4)  │ final inv.,  │  │
+     │ filter,   ├──┬─►│ starved   │     │ break-     │       │ 4 stages,    │  │
+     │ beta mult.│  │  │ ring,     │     │ before-make│       │ 8 x 14 pF,   │  │
+     └───────────┘  │  │ Schmitt   │     │ hold, rest │       │ 70 pF on vin │  │
+               ibias│  └───────────┘     └─────▲──────┘       └──────────────┘  │
+                    │                          │ full                           │
+                    │                    ┌─────┴────────┐                       │
+                    └───────────────────►│ malup_lim    │◄──────────────────────┘
+                                         │ PMOS stack,  │
+                                         │ hysteresis   │
+                                         └──────────────┘
 ```
 
 ## Results
@@ -87,6 +95,7 @@ makes a Python venv from requirements.txt on first use.
 | `make well-bias` | the A/B record of the pump's well tie, written to doc/well_bias.md |
 | `make crossings` | the crossing corners, mismatch ends and 10 ms ramp outside CI, written to doc/crossings.md |
 | `make bench-times` | the run time of every bench of the last sign-off run, written to doc/bench_times.md |
+| `make settle` | long runs outside CI that rewrite the settled-start table benches/steady_state_table.inc for the loaded convert points (about 15 to 35 CPU-minutes a point) |
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over
 the corners and mismatch, checks the drawn core (DRC, LVS, extraction) and judges every figure against
@@ -99,7 +108,7 @@ and it is not a sign-off.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per leaf block, and the top malup.spice |
-| benches/ | the ngspice decks (convert, startup, restart, oscillator, pump), their Python measurement scripts, and the record and crossing scripts |
+| benches/ | the ngspice decks (convert, startup, restart, return, oscillator, limit, pump, settle), their Python measurement scripts, the settled-start table and its generator, and the record and crossing scripts |
 | layout/ | the klayout.db script that draws malup_core |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits, and the pending list |
 | doc/ | design review table, failure log, records (phase gap, well bias, bench times) and the core's plan view |

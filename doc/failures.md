@@ -296,3 +296,40 @@ of the reference, ring and drive. Options that leave the circuit alone (trtol=1,
 pivrel=1e-2, gmin=1e-15, itl4=5, either tight tolerance alone, reltol=1e-3 with both) stopped as
 well; only a 2 ns maximum step ran, at twice the CPU time. The tight tolerances stay, because they
 shrink the step before every edge.
+
+**Output limit, long comparator device.** The first detector's comparator PMOS was as long as the
+stack (0.15 by 295 um). Its channel charge in triode held the sense node up, so on a 3 mV/us fall
+the limit released only at 1.50 V. The comparator is now 0.15 by 20 um.
+
+**Output limit, plain first inverter.** An inverter from vin on the sense node tripped at a share of
+vin, 59 mV of threshold change from 0.35 to 0.60 V, and drew up to 190 nA at ff, 70 C, 0.60 V. Its
+pull-up is now a mirror of 0.16 Iref and its pull-down 30 um long, so the trip is a current
+comparison.
+
+**Output limit, start-up glitch.** fullb lagged vin during the 50 us start-up ramp, so full followed
+vin to about 0.2 V. A 10 to 30 fF capacitor from fullb to vin removed it but slowed the release at
+ss, 0 C to 30 to 46 us; the current-defined first stage leaves under 1.1% of the pin, except at
+ss, 0 C, where full is left at about 0.1 V from before the ramp.
+
+**Output limit, hysteresis at ff, 70 C.** Switching part of the sink alone gave 3 to 9 mV of
+hysteresis at ff, 70 C, because the trip sits near the sink's saturation knee there. A second
+pull-up of the first stage, switched off while full is high, gives 25 to 28 mV there and 40 to
+45 mV at tt and ss, 0 C.
+
+**Output limit, one sink device.** A single long or narrow NMOS as the sink gave ratios to Iref of
+0.29 to 0.60 (2.5 by 160 um) and 0.12 to 0.37 (0.3 by 20 um) across the corners. The sink is four
+series units of the oscillator's bias diode.
+
+**Return bench started from zero.** The return deck started the drive released with vout at 1.95 V,
+above the output limit. The operating point could not meet both (singular matrix at
+xdut.xosc.rtrack1, gmin and source stepping failed), so ngspice started the run from zero and the
+bench read an empty store. The deck now starts the drive held, as the limit holds it there.
+
+**Return bench, inverted dropout.** The first return deck's dropout source rose to 0.8 V instead
+of falling to 0 V, because ngspice reads `{dropout > 0 ? -after : 0}` as +after. It is written
+`0 - after`.
+
+**Oscillator bench with the limit.** Started at the tt steady state, vout sits above the limit at
+0.50 and 0.60 V, so the drive is held and the plates stop. The deck now starts vout at most
+3.0 - 3.75 Vin (1.50 V at 0.40 V, 0.75 V at 0.60 V), where the pump runs for the whole window and
+the pin sags while it charges vout, as in each burst of the limit's skip mode.
