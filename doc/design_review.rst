@@ -251,8 +251,11 @@ run in the last column.
        and the pending list, took 1080 s and 111.2 CPU-minutes with the
        machine to itself. The commit before the ring change took
        99.1 CPU-minutes (120.8 before the cuts above, 239 CPU-minutes for
-       the sign-off run before the first cuts). The tolerances stay, so the
-       finding is closed by its budget, not by its first fix.
+       the sign-off run before the first cuts). The clean-clone .ci/run of
+       commit 178f4ac, with the output limit, the return and limit benches
+       and the settled starts, took 1462 s and 144.0 CPU-minutes, so the
+       budget is missed again and the finding is open (cpu_budget in
+       signoff/pending); doc/bench_times.md gives each bench of that run.
    * - R17
      - Convert does not settle at ss_cold.
      - minor
@@ -382,18 +385,28 @@ Review of the drawn core
        return_dropout at every corner. Without the limit it reproduces the
        case: 4.283 uA at a pin of 0.3143 V and vout 2.750 V at tt, and case
        (b) latched at every corner from a 1.95 V store (7.64 uA at ff_hot).
-       With the limit: RETURN_RESULT
+       With the limit
+       (clean-clone .ci/run of commit 178f4ac, extracted core): case (b) draws 0.11 uA at tt,
+       0.05 uA at ss_cold and 0.45 uA at ff_hot while the limit holds the
+       full store, and case (a) 1.12 uA at tt and 0.67 uA at ss_cold, the
+       pump's normal draw at 0.35 V and 200 nA. Case (a) at ff_hot draws
+       4.58 uA: the lower threshold there is 1.85 V, above what the pump can
+       hold from 0.35 V, and the restarted pump sags the pin to 0.23 V and
+       holds until the load drains vout to about 1.45 V. That row stays
+       open (signoff/pending). At each hold both plates fall and stage 4's
+       PMOS returns about 25 mV of vout into its flying capacitor, so the
+       unloaded skip mode repeats every 37 to 50 us.
    * - R21
      - Nothing bounds vout: unloaded at 0.60 V it reaches 2.70 V at ff_hot
        and 2.92 V at tt.
      - serious
      - The output limit of R20.
      - vout_max_unloaded (convert at 0.60 V, unloaded, every corner):
-       1.824 V at tt, 1.862 V at ss_cold and 1.938 V at ff_hot (clean-clone CI run, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
+       1.824 V at tt, 1.862 V at ss_cold and 1.938 V at ff_hot (clean-clone .ci/run of commit 178f4ac, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
        return benches (gate_oxide_*, drain_source_*) judge every core MOS
        against the SG13G2 Process Specification, sections 2.1 and 2.2
        (VGS at most 1.65 V, BVDSS at least 2.0 V NMOS and 2.2 V PMOS):
-       at most 0.96 V on any gate and 0.96 V drain to source, on stage 2 at ss_cold in the return step (clean-clone CI run, extracted core). Without the limit the latched case of R20 put
+       at most 0.99 V on any gate and 0.99 V drain to source, on stage 1 after the return step at tt (clean-clone .ci/run of commit 178f4ac, extracted core). Without the limit the latched case of R20 put
        0.77 V across the stage-4 devices, inside the ratings, so the
        reading that the ratings are exceeded is not borne out.
    * - R22
@@ -423,7 +436,7 @@ Review of the drawn core
      - minor
      - The swing is taken between the settled high and low levels of each
        half period (the median of its middle half).
-     - clock_swing at 0.35 and 0.60 V, every corner: 95.8% at ss_cold, 0.35 V to 100.8% at ss_cold, 0.60 V (clean-clone CI run), where it read 118 to 130%.
+     - clock_swing at 0.35 and 0.60 V, every corner: 95.8% at ss_cold, 0.35 V to 100.8% at ss_cold, 0.60 V (clean-clone .ci/run of commit 178f4ac), where it read 118 to 130%.
    * - R24
      - The plate clamps' gate net has no floor device and kick forward-biases
        its n+ junctions at ff_hot, 0.60 V.
@@ -434,7 +447,7 @@ Review of the drawn core
        largest share of the pin that the clamps' gate reaches while the
        drive holds the plates: 81% at ff_hot and 59% at tt, but
        10.6% at ss_cold, where the gate is still at -0.33 V when vin
-       returns (clean-clone CI run). The clamps are not re-armed at ss_cold,
+       returns (clean-clone .ci/run of commit 178f4ac). The clamps are not re-armed at ss_cold,
        which stays open (signoff/pending). The kick node's junction
        current at ff_hot, 0.60 V (PSP operating-point ijs and ijd of
        xkickfloor and xkickpass, one-off oscillator run, schematic drive):
