@@ -402,7 +402,8 @@ Review of the drawn core
      - serious
      - The output limit of R20.
      - vout_max_unloaded (convert at 0.60 V, unloaded, every corner):
-       1.824 V at tt, 1.862 V at ss_cold and 1.938 V at ff_hot (clean-clone .ci/run of commit 178f4ac, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
+       the peak over the first one or two limit cycles of a 0.1 ms run that
+       starts at 1.70 V, 1.824 V at tt, 1.862 V at ss_cold and 1.938 V at ff_hot (clean-clone .ci/run of commit 178f4ac, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
        return benches (gate_oxide_*, drain_source_*) judge every core MOS
        against the SG13G2 Process Specification, sections 2.1 and 2.2
        (VGS at most 1.65 V, BVDSS at least 2.0 V NMOS and 2.2 V PMOS):
