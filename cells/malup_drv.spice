@@ -125,8 +125,7 @@ xkickfloor kick kick vss vss sg13_lv_nmos w=2u l=0.5u              ; lets kick r
 xkickpass clamp_mid clamp_mid kick vss sg13_lv_nmos w=2u l=0.5u    ; passes charge from clamp only while kick is lower
 
 * WIRE LOADS
-* Local routing of about 10 um on each inner node. Without it the regenerative stages switch
-* in picoseconds and the solver stops with 'timestep too small'.
+* Local routing of about 10 um on each inner node, an estimate until the block is drawn.
 xwclkb clkb vss cparasitic c=2f
 xws1 s1 vss cparasitic c=2f
 xws2 s2 vss cparasitic c=2f

@@ -65,8 +65,7 @@ xpbuffer clk restore vin vin sg13_lv_pmos w=3u l=0.13u           ; 35 ns rise in
 xnbuffer clk restore vss vss sg13_lv_nmos w=0.3u l=0.5u          ; long L is strong, 40 ns fall
 
 * WIRE LOADS
-* Local routing of about 10 um on each inner node. Without it the regenerative stages switch
-* in picoseconds and the solver stops with 'timestep too small'.
+* Local routing of about 10 um on each inner node, an estimate until the block is drawn.
 xwpbias pbias vss cparasitic c=2f
 xwntrack ntrack vss cparasitic c=5f                              ; runs along all five stages
 xwptop1 ptop1 vss cparasitic c=2f

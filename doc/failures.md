@@ -295,7 +295,9 @@ and nmid (the overshoot moved to clkb and s1), 30 fF on those nodes, and 10 fF o
 of the reference, ring and drive. Options that leave the circuit alone (trtol=1, maxord=1,
 pivrel=1e-2, gmin=1e-15, itl4=5, either tight tolerance alone, reltol=1e-3 with both) stopped as
 well; only a 2 ns maximum step ran, at twice the CPU time. The tight tolerances stay, because they
-shrink the step before every edge.
+shrink the step before every edge. A deck with the reference, ring and core and the drive replaced by
+static ties also stopped, at 7.28 us on a restorer edge, so the reference and ring alone do not
+always recover as the entry above reads.
 
 **Output limit, long comparator device.** The first detector's comparator PMOS was as long as the
 stack (0.15 by 295 um). Its channel charge in triode held the sense node up, so on a 3 mV/us fall
