@@ -2,20 +2,11 @@ import os
 
 import numpy as np
 
-from waveform import (WaveformError, average, crossings, interval_averages, main, peak_to_peak, read_wrdata,
+from waveform import (WaveformError, average, crossings, line_drift, main, peak_to_peak, read_wrdata,
                       require_length, whole_periods)
 
 LEAD_IN = 20e-6         # s left for the start, which the settled table puts within a millivolt
 LEAST_PERIODS = 6
-
-
-def drift(time, vout, edges):
-    """Signed change of vout across the window, from a straight line through its averages between
-    consecutive edges (clock periods or limit cycles)."""
-    means = interval_averages(time, vout, edges)
-    centres = 0.5 * (edges[:-1] + edges[1:])
-    slope = np.polyfit(centres, means, 1)[0]
-    return float(slope * (edges[-1] - edges[0]))
 
 
 def measure(directory):
@@ -34,15 +25,16 @@ def measure(directory):
 
     # OUTPUT LIMIT
     # A held pump repeats a limit cycle, so with two holds or more the window spans whole cycles
-    # from the first hold, which needs no lead-in, and the drift comes from the cycles' averages. With one hold the window runs from the first clock
-    # period to the hold. Its input power is then an upper bound of the cycle's, because the rest of
-    # the cycle is held and draws less, and its drift is the rise of that burst.
+    # from the first hold, which needs no lead-in, and the drift comes from the cycles' averages.
+    # With one hold the window runs from the first clock period to the hold. Its input power is then
+    # an upper bound of the cycle's, because the rest of the cycle is held and draws less, and its
+    # drift is the rise of that burst.
     holds = crossings(time, wave["full"], level, +1, band=0.2 * level)
     bound = 0.0
     if len(holds) >= 2:
         start, stop = holds[0], holds[-1]
         if len(holds) >= 3:
-            change = drift(time, wave["vout"], holds)
+            change = line_drift(time, wave["vout"], holds)
         else:
             change = float(np.interp(stop, time, wave["vout"]) - np.interp(start, time, wave["vout"]))
     elif len(holds) == 1:
@@ -51,7 +43,7 @@ def measure(directory):
         change = float(np.interp(stop, time, wave["vout"]) - np.interp(start, time, wave["vout"]))
         bound = 1.0
     else:
-        change = drift(time, wave["vout"], window)
+        change = line_drift(time, wave["vout"], window)
 
     # POWER
     vout = average(time, wave["vout"], start, stop)

@@ -4,7 +4,7 @@ import os
 import numpy as np
 
 from device_voltage import CORE_NETS, core_voltages
-from waveform import WaveformError, average, crossings, interval_averages, main, read_wrdata
+from waveform import WaveformError, average, crossings, line_drift, main, read_wrdata
 
 DELAY = 300e-6          # s from the event to the window
 WINDOW = 100e-6         # s
@@ -35,12 +35,9 @@ def drift(time, value, start, stop, edges=()):
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) > LEAST_PERIODS:
-        centres = (edges[:-1] + edges[1:]) / 2
-        means = interval_averages(time, value, edges)
-    else:
-        centres = np.linspace(start, stop, GRID)
-        means = np.interp(centres, time, value)
-    slope = np.polyfit(centres - start, means, 1)[0]
+        return line_drift(time, value, edges) * (stop - start) / (edges[-1] - edges[0])
+    centres = np.linspace(start, stop, GRID)
+    slope = np.polyfit(centres - start, np.interp(centres, time, value), 1)[0]
     return float(slope * (stop - start))
 
 

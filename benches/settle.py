@@ -56,7 +56,7 @@ def waveform(point):
             found.append(os.path.join(directory, "settle.dat"))
     if len(found) != 1:
         raise WaveformError(f"{name(point)}: {len(found)} settle.dat files in its run folder, expected one")
-    return read_wrdata(found[0], [vector for _, vector in NODES] + ["clk"])
+    return read_wrdata(found[0], [vector for _, vector in NODES])
 
 
 def settled_state(wave):

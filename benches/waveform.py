@@ -130,6 +130,15 @@ def interval_averages(time, value, bounds):
     return np.array([average(time, value, left, right) for left, right in zip(bounds[:-1], bounds[1:])])
 
 
+def line_drift(time, value, edges):
+    """Signed change across [edges[0], edges[-1]] of a straight line through the averages of value
+    between consecutive edges, so that ripple within each interval does not tilt it."""
+    means = interval_averages(time, value, edges)
+    centres = 0.5 * (edges[:-1] + edges[1:])
+    slope = np.polyfit(centres - edges[0], means, 1)[0]
+    return float(slope * (edges[-1] - edges[0]))
+
+
 def negative_charge(time, current, start, stop):
     """Charge carried by the negative part of current over [start, stop], as a positive number."""
     return -average(time, np.minimum(current, 0.0), start, stop) * (stop - start)

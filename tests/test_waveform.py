@@ -5,8 +5,8 @@ import pytest
 
 from conftest import CASES
 from signals import trapezoid
-from waveform import (WaveformError, average, crossings, negative_charge, peak_to_peak, phase_shares, read_wrdata,
-                      whole_periods)
+from waveform import (WaveformError, average, crossings, line_drift, negative_charge, peak_to_peak,
+                      phase_shares, read_wrdata, whole_periods)
 
 
 # READING
@@ -91,3 +91,11 @@ def test_phase_shares_outside_the_run_fail():
     flat = np.full_like(time, 0.4)
     with pytest.raises(WaveformError, match="outside"):
         phase_shares(time, flat, flat, flat, 5e-6, 20e-6)
+
+
+@pytest.mark.parametrize("slope", [3.0, -3.0])
+def test_line_drift_ignores_ripple_and_keeps_the_sign(slope):
+    time = np.linspace(0, 100e-6, 100001)
+    edges = np.arange(0, 100.1e-6, 5e-6)
+    value = 1.5 + slope * time + 0.01 * np.sin(2 * np.pi * time / 5e-6)
+    assert line_drift(time, value, edges) == pytest.approx(slope * 100e-6, rel=1e-3)
