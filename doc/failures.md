@@ -301,25 +301,26 @@ always recover as the entry above reads.
 
 **Output limit, long comparator device.** The first detector's comparator PMOS was as long as the
 stack (0.15 by 295 um). Its channel charge in triode held the sense node up, so on a 3 mV/us fall
-the limit released only at 1.50 V. The comparator is now 0.15 by 20 um.
+the limit released only at 1.50 V (one-off limit bench run, schematic). The comparator is now 0.15 by 20 um.
 
 **Output limit, plain first inverter.** An inverter from vin on the sense node tripped at a share of
-vin, 59 mV of threshold change from 0.35 to 0.60 V, and drew up to 190 nA at ff, 70 C, 0.60 V. Its
+vin, 59 mV of threshold change from 0.35 to 0.60 V, and drew up to 190 nA at ff, 70 C, 0.60 V (one-off limit bench runs, schematic). Its
 pull-up is now a mirror of 0.16 Iref and its pull-down 30 um long, so the trip is a current
 comparison.
 
 **Output limit, start-up glitch.** fullb lagged vin during the 50 us start-up ramp, so full followed
-vin to about 0.2 V. A 10 to 30 fF capacitor from fullb to vin removed it but slowed the release at
+vin to about 0.2 V (one-off limit bench runs, schematic). A 10 to 30 fF capacitor from fullb to vin removed it but slowed the release at
 ss, 0 C to 30 to 46 us; the current-defined first stage leaves under 1.1% of the pin, except at
 ss, 0 C, where full is left at about 0.1 V from before the ramp.
 
 **Output limit, hysteresis at ff, 70 C.** Switching part of the sink alone gave 3 to 9 mV of
 hysteresis at ff, 70 C, because the trip sits near the sink's saturation knee there. A second
 pull-up of the first stage, switched off while full is high, gives 25 to 28 mV there and 40 to
-45 mV at tt and ss, 0 C.
+45 mV at tt and ss, 0 C (limit bench, schematic, in the clean-clone .ci/run of commit 178f4ac).
 
 **Output limit, one sink device.** A single long or narrow NMOS as the sink gave ratios to Iref of
-0.29 to 0.60 (2.5 by 160 um) and 0.12 to 0.37 (0.3 by 20 um) across the corners. The sink is four
+0.29 to 0.60 (2.5 by 160 um) and 0.12 to 0.37 (0.3 by 20 um) across the corners (one-off
+probe runs, schematic). The sink is four
 series units of the oscillator's bias diode.
 
 **Return bench started from zero.** The return deck started the drive released with vout at 1.95 V,
