@@ -25,8 +25,9 @@ xnsink7 hyst3 ibias hyst4 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnsink8 hyst4 ibias vss vss sg13_lv_nmos w=2.5u l=20u             ; unit
 
 * PIN-SIDE BIAS
-* Eight units give 0.16 Iref for the pull-ups below, so the first stage trips where its
-* pull-down carries that current, whatever the pin voltage.
+* Sixteen units give 0.08 Iref to the pull-ups' diode. Each pull-up of the first stage is two
+* units of it and carries 0.16 Iref, so the stage trips where its pull-down carries that current,
+* whatever the pin voltage.
 xnbias1 pbias ibias bias1 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnbias2 bias1 ibias bias2 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnbias3 bias2 ibias bias3 vss sg13_lv_nmos w=2.5u l=20u           ; unit
@@ -34,8 +35,16 @@ xnbias4 bias3 ibias bias4 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnbias5 bias4 ibias bias5 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnbias6 bias5 ibias bias6 vss sg13_lv_nmos w=2.5u l=20u           ; unit
 xnbias7 bias6 ibias bias7 vss sg13_lv_nmos w=2.5u l=20u           ; unit
-xnbias8 bias7 ibias vss vss sg13_lv_nmos w=2.5u l=20u             ; unit
-xpbias pbias pbias vin vin sg13_lv_pmos w=0.3u l=2u               ; diode of the pull-ups
+xnbias8 bias7 ibias bias8 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias9 bias8 ibias bias9 vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xnbias10 bias9 ibias bias10 vss sg13_lv_nmos w=2.5u l=20u         ; unit
+xnbias11 bias10 ibias bias11 vss sg13_lv_nmos w=2.5u l=20u        ; unit
+xnbias12 bias11 ibias bias12 vss sg13_lv_nmos w=2.5u l=20u        ; unit
+xnbias13 bias12 ibias bias13 vss sg13_lv_nmos w=2.5u l=20u        ; unit
+xnbias14 bias13 ibias bias14 vss sg13_lv_nmos w=2.5u l=20u        ; unit
+xnbias15 bias14 ibias bias15 vss sg13_lv_nmos w=2.5u l=20u        ; unit
+xnbias16 bias15 ibias vss vss sg13_lv_nmos w=2.5u l=20u           ; unit
+xpbias pbias pbias vin vin sg13_lv_pmos w=0.3u l=2u               ; diode at half the pull-ups' current, so this branch draws half as much from vin
 
 * FIRST STAGE
 * sense stands only 0.3 V above the sink's knee at ff, 70 C, so the pull-down is weak enough to
@@ -43,15 +52,18 @@ xpbias pbias pbias vin vin sg13_lv_pmos w=0.3u l=2u               ; diode of the
 * above vin while the pin is low, which the oxide tolerates. At ff, 70 C the trip still sits
 * where sense moves slowly with vout, so the pull-up halves while full is high, which keeps
 * 20 mV of hysteresis there.
-xpfirst fullb pbias vin vin sg13_lv_pmos w=0.3u l=2u              ; 0.16 Iref
-xpschmitt fullb pbias schmitt vin sg13_lv_pmos w=0.3u l=2u        ; 0.16 Iref more while full is low
+xpfirst1 fullb pbias vin vin sg13_lv_pmos w=0.3u l=2u             ; two mirror units, 0.16 Iref
+xpfirst2 fullb pbias vin vin sg13_lv_pmos w=0.3u l=2u             ; unit
+xpschmitt1 fullb pbias schmitt vin sg13_lv_pmos w=0.3u l=2u       ; two units, 0.16 Iref more while full is low
+xpschmitt2 fullb pbias schmitt vin sg13_lv_pmos w=0.3u l=2u       ; unit
 xpswitch schmitt full vin vin sg13_lv_pmos w=0.3u l=0.5u          ; switch
 xnfirst1 fullb sense first1 vss sg13_lv_nmos w=0.15u l=10u        ; three in series, an L of 30 um
 xnfirst2 first1 sense first2 vss sg13_lv_nmos w=0.15u l=10u       ; as xnfirst1
 xnfirst3 first2 sense vss vss sg13_lv_nmos w=0.15u l=10u          ; as xnfirst1
 
 * OUTPUT
-xpoutbias outtop pbias vin vin sg13_lv_pmos w=0.6u l=2u           ; 0.3 Iref bounds the crowbar while fullb moves slowly
+xpoutbias1 outtop pbias vin vin sg13_lv_pmos w=0.6u l=2u          ; with xpoutbias2, 0.3 Iref bounds the crowbar while fullb moves slowly
+xpoutbias2 outtop pbias vin vin sg13_lv_pmos w=0.6u l=2u          ; as xpoutbias1
 xpout full fullb outtop vin sg13_lv_pmos w=0.3u l=1u              ; drives one gate of the drive
 xnout full fullb vss vss sg13_lv_nmos w=0.15u l=4u                ; long, so its leakage at ff, 70 C leaves full near vin
 

@@ -336,3 +336,29 @@ of falling to 0 V, because ngspice reads `{dropout > 0 ? -after : 0}` as +after.
 0.50 and 0.60 V, so the drive is held and the plates stop. The deck now starts vout at most
 3.0 - 3.75 Vin (1.50 V at 0.40 V, 0.75 V at 0.60 V), where the pump runs for the whole window and
 the pin sags while it charges vout, as in each burst of the limit's skip mode.
+
+## Output limit after a weaker source
+
+**Return step at ff_hot, lower release.** The limit was replaced by an ideal comparator with 30 mV
+of hysteresis in one-off return runs (ff_hot, source 0.60 to 0.35 V, 200 nA, no dropout, extracted
+core). Releases at 1.74, 1.65 and 1.45 V gave 4.63, 4.50 and 4.97 uA of pin current in the window,
+against 4.58 uA with the present limit. Each release sags the pin to 0.24 to 0.26 V within 20 us,
+and the pump latches until vout has drained to about 1.45 V. The release from 1.45 V, below what
+the pump holds at 0.35 V, latches as well, because the stages keep their 0.60 V pattern through the
+hold: s1 0.89 V, s2 1.25 V and s3 1.54 V at the release, s3 above vout, and s1 fell 20 mV in 260 us
+of hold. With s1 0.65 V above the sagged pin, stage 1 meets the latch condition whatever vout is.
+A flatter threshold over temperature therefore cannot meet the row, and none was built.
+
+**Return step at ff_hot, burst holds.** Two ideal holds were added to the same comparator at
+1.88 and 1.85 V to keep the pin up after the release (one-off return runs, ff_hot, as above). A
+hold while the pin is below 0.30 V (release above 0.32 V) gave 1.25 uA with the pin at 0.325 V,
+and a hold while vout exceeds 5.3 times the pin (release below 5.1 times) gave 1.42 uA. In both
+the plates reach only 0.28 V, s1 stays at 0.90 V and vout falls through the window (mean 1.370 and
+1.385 V, 122 and 101 mV across it). The pump draws current in bursts but moves no charge up, so
+the row's figure is met by a pump that does not deliver. Not kept.
+
+**Limit current, bias branch.** The pull-ups' diode carried 0.16 Iref from vin. It now carries
+0.08 Iref from sixteen units, and each pull-up is two mirror units, which leaves the thresholds
+as they were and gives 4.55 nA at tt, 0.60 V (5.1 nA before) and 15.3 nA at ff_hot, 0.60 V
+(16.7 nA before) (limit bench, schematic, one-off runs on this change). ff_hot stays above 5 nA,
+because the sink alone takes 0.31 Iref from vout there (5.2 nA).
