@@ -342,20 +342,23 @@ the pin sags while it charges vout, as in each burst of the limit's skip mode.
 **Return step at ff_hot, lower release.** The limit was replaced by an ideal comparator with 30 mV
 of hysteresis in one-off return runs (ff_hot, source 0.60 to 0.35 V, 200 nA, no dropout, extracted
 core). Releases at 1.74, 1.65 and 1.45 V gave 4.63, 4.50 and 4.97 uA of pin current in the window,
-against 4.58 uA with the present limit. Each release sags the pin to 0.24 to 0.26 V within 20 us,
+against 4.56 uA with the present limit. Each release sags the pin to 0.24 to 0.26 V within 20 us,
 and the pump latches until vout has drained to about 1.45 V. The release from 1.45 V, below what
 the pump holds at 0.35 V, latches as well, because the stages keep their 0.60 V pattern through the
 hold: s1 0.89 V, s2 1.25 V and s3 1.54 V at the release, s3 above vout, and s1 fell 20 mV in 260 us
-of hold. With s1 0.65 V above the sagged pin, stage 1 meets the latch condition whatever vout is.
-A flatter threshold over temperature therefore cannot meet the row, and none was built.
+of hold. The latch sits in stage 1: a1 stays at the pin and b1 at s1 (0.94 V) while the plates
+swing, and it ends only when the load has drained s3, s2 and then s1 through vout, about 320 us
+after the step, whatever the release level. A flatter threshold over temperature therefore cannot
+meet the row, and none was built.
 
-**Return step at ff_hot, burst holds.** Two ideal holds were added to the same comparator at
-1.88 and 1.85 V to keep the pin up after the release (one-off return runs, ff_hot, as above). A
-hold while the pin is below 0.30 V (release above 0.32 V) gave 1.25 uA with the pin at 0.325 V,
-and a hold while vout exceeds 5.3 times the pin (release below 5.1 times) gave 1.42 uA. In both
-the plates reach only 0.28 V, s1 stays at 0.90 V and vout falls through the window (mean 1.370 and
-1.385 V, 122 and 101 mV across it). The pump draws current in bursts but moves no charge up, so
-the row's figure is met by a pump that does not deliver. Not kept.
+**Return step at ff_hot, burst holds.** Holds that keep the pin up were added to the same
+comparator at 1.88 and 1.85 V (one-off return runs, ff_hot, as above). A hold while the pin is
+below 0.30 V (release above 0.32 V) gave 1.25 uA, and a hold while vout exceeds 5.3 times the pin
+(release below 5.1 times) gave 1.42 uA, with the plates reaching only 0.28 V. A hold below 0.27 V (release above
+0.33 V) lets the pump run with the pin at 0.32 V and gives 1.29 uA. In all three stage 1 still moves
+no charge (s1 stays at 0.90 V), vout falls through the window (mean 1.370, 1.385 and 1.375 V, 101 to
+122 mV across it) and ends lower than with the present limit (1.33 V against 1.47 V at 420 us in
+the last), so the row's figure is met by a pump that does not deliver. Not kept.
 
 **Limit current, bias branch.** The pull-ups' diode carried 0.16 Iref from vin. It now carries
 0.08 Iref from sixteen units, and each pull-up is two mirror units, which leaves the thresholds
