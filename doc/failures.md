@@ -351,14 +351,14 @@ swing, and it ends only when the load has drained s3, s2 and then s1 through vou
 after the step, whatever the release level. A flatter threshold over temperature therefore cannot
 meet the row, and none was built.
 
-**Return step at ff_hot, burst holds.** Holds that keep the pin up were added to the same
-comparator at 1.88 and 1.85 V (one-off return runs, ff_hot, as above). A hold while the pin is
-below 0.30 V (release above 0.32 V) gave 1.25 uA, and a hold while vout exceeds 5.3 times the pin
-(release below 5.1 times) gave 1.42 uA, with the plates reaching only 0.28 V. A hold below 0.27 V (release above
+**Return step at ff_hot, burst holds.** Holds that keep the pin up were added to the same comparator
+at 1.88 and 1.85 V (one-off return runs, ff_hot, as above). A hold while the pin is below 0.30 V
+(release above 0.32 V) gave 1.25 uA, and a hold while vout exceeds 5.3 times the pin (release below
+5.1 times) gave 1.42 uA, with the plates reaching only 0.28 V. A hold below 0.27 V (release above
 0.33 V) lets the pump run with the pin at 0.32 V and gives 1.29 uA. In all three stage 1 still moves
 no charge (s1 stays at 0.90 V), vout falls through the window (mean 1.370, 1.385 and 1.375 V, 101 to
-122 mV across it) and ends lower than with the present limit (1.33 V against 1.47 V at 420 us in
-the last), so the row's figure is met by a pump that does not deliver. Not kept.
+122 mV across it) and ends lower than with the present limit (1.33 V against 1.47 V at 420 us in the
+last), so the row's figure is met by a pump that does not deliver. Not kept.
 
 **Limit current, bias branch.** The pull-ups' diode carried 0.16 Iref from vin. It now carries
 0.08 Iref from sixteen units, and each pull-up is two mirror units, which leaves the thresholds
