@@ -7,10 +7,10 @@
 * its NMOS gate rises (make, that plate falls), and that same gate net opens the NMOS stack that
 * pulls the new high plate's PMOS gate down (make, that plate rises). Both make edges start from
 * the one NMOS gate net through like NMOS, so the order holds at every corner: the plates never
-* overlap, and the dead time left is the final PMOS's own rise (0.5% of the period at tt, 0.40 V,
-* 4% at ss, 0 C, 0.35 V). The other plate's NMOS break goes straight from the clock in parallel.
-* Sign-off corners, 0.35 to 0.60 V: both plates above half the pin 0.000%, neither below 10% at
-* most 0.04%.
+* overlap, and the dead time left is the final PMOS's own rise (0.8% of the period at tt, 0.40 V,
+* 4.3% at ss, 0 C, 0.35 V). The other plate's NMOS break goes straight from the clock in parallel.
+* Sign-off corners, 0.35 to 0.60 V: both plates above half the pin 0%, neither below a tenth of it
+* at most 0.64%, and 0% at ff, 70 C, 0.60 V once the plate pull-downs below carry the pump's burst.
 
 * CLOCK
 xclkbp clkb clk vin vin sg13_lv_pmos w=2u l=0.2u                   ; clkb rises into the phase-2 NAND and the bucket switch
@@ -57,6 +57,14 @@ xu2na u2 phi2_pg u2_mid vss sg13_lv_nmos w=2u l=0.3u               ; as xu1na
 xu2nb u2_mid s2 vss vss sg13_lv_nmos w=3u l=0.3u                   ; as xu1nb
 xng2p phi2_ng u2 vin vin sg13_lv_pmos w=32u l=0.2u ng=4            ; as xng1p
 xng2n phi2_ng u2 vss vss sg13_lv_nmos w=2u l=0.3u                  ; as xng1n
+
+* PLATE PULL-DOWNS
+* When a plate rises, the pump pushes its charge through the other plate's NMOS. With vout far
+* below its steady state at ff, 70 C and 0.60 V that burst sags the pin to 0.38 V, and the core's
+* NMOS alone holds the low plate near 15% of the pin for 40 ns. A second NMOS on each plate, gated
+* by the same net, halves that plateau.
+xnp1 p1 phi1_ng vss vss sg13_lv_nmos w=24u l=0.3u ng=4             ; as strong as the core's 24u/0.5u at ff, 70 C for half its gate, L=0.3 carries 1.2 times the current per um there
+xnp2 p2 phi2_ng vss vss sg13_lv_nmos w=24u l=0.3u ng=4             ; as xnp1
 
 * CLOCK DETECTOR
 * idle sits at vin while held. It hangs from vin on a capacitor, so it follows vin up at any ramp
@@ -114,8 +122,13 @@ xrstc2 c2 rst vss vss sg13_lv_nmos w=2u l=0.3u                     ; c2 low
 * at vss while held. At the gate drive they get at rest, 20 to 50 mV, any NMOS leaks nearly as much
 * with its gate at vss, so their gate net clamp hangs from vin like rst and is pumped below vss
 * from plate 1 once the pump runs.
+* A dropout couples clamp below vss by the pin it leaves, and at ss, 0 C the off currents alone left
+* it at -0.33 V when vin returned, so the clamps stayed off while held. xfloorc returns it towards
+* vss while vin is low. Its well sits on vin, which keeps it weak while the pump holds clamp below
+* vss and vin is up.
 xcclamp clamp vin cap_cmim w=60u l=60u                             ; 5.4 pF to vin, three times the clamps' gate load
 xleakc clamp vin vin vin sg13_lv_pmos w=0.15u l=0.13u              ; keeps clamp at vin while held
+xfloorc vss clamp clamp vin sg13_lv_pmos w=16u l=1u ng=2           ; clamp back to -0.19 V after 250 us at 0 V at ss, 0 C, and only 73 mV more per tenfold width; 3 nA while running at ff, 70 C
 xclampp1 p1 clamp vss vss sg13_lv_nmos w=96u l=1u ng=2             ; 48 um fingers carry twice the subthreshold current per um of 12 um ones
 xclampp2 p2 clamp vss vss sg13_lv_nmos w=96u l=1u ng=2             ; same as xclampp1
 xclampon clamp run clamp_mid vss sg13_lv_nmos w=1u l=0.3u          ; joins clamp to its release foot and the pump once run is high

@@ -336,3 +336,28 @@ of falling to 0 V, because ngspice reads `{dropout > 0 ? -after : 0}` as +after.
 0.50 and 0.60 V, so the drive is held and the plates stop. The deck now starts vout at most
 3.0 - 3.75 Vin (1.50 V at 0.40 V, 0.75 V at 0.60 V), where the pump runs for the whole window and
 the pin sags while it charges vout, as in each burst of the limit's skip mode.
+
+## Plate drive at ff, 70 C and the clamp floor
+
+**Low plate lifted by the pump's burst at ff, 70 C.** The oscillator bench starts vout at 0.75 V at
+0.60 V, and at ff, 70 C the pump's charging burst sags the pin to 0.38 V at each edge. When a plate
+rises, that burst flows through the other plate's NMOS, which held the low plate at about 15% of the
+pin for 40 ns, so neither plate was below a tenth of the pin for 2.30% of the period with 200 nA and
+2.24% unloaded (clean-clone .ci/run of commit 178f4ac, extracted core). The falling edge itself
+takes 2 ns; the plateau is the NMOS's resistance under the burst. A second NMOS of 24u/0.3u on each
+plate in the drive, gated by the same net, brings the plateau to 7.2% of the pin and the share to 0%
+at both points (oscillator runs at ff_hot, 0.60 V, 200 nA and unloaded, extracted core). A 16u
+helper also gave 0% but left the plateau at 9.2% of the pin, too little margin for the mismatch
+rows, and was not kept. At tt, 0.40 V, 200 nA the 24u helper adds 6.6 nW of input and takes the
+efficiency from 64.07 to 63.24% (convert at tt, extracted core). That run starts from the
+settled-start table made before the change, and vout drifts by -1.35 mV across its window, so the
+table needs a new pass.
+
+**Clamp net left below vss after a dropout at ss, 0 C.** A dropout couples the clamps' gate net
+below vss by the pin it leaves, and at ss, 0 C only off currents brought it back, so it sat at
+-0.33 V when vin returned and reached 10.6% of the pin while held (restart bench at ss_cold, 0.40 V,
+100 nA, extracted core). A diode-connected PMOS of 16u/1u from vss, its well on vin, lifts it to
+-0.19 V in the 250 us dropout, and the gate reaches 46% of the pin while held (67% at tt, 81% at
+ff_hot). A diode recovers the net only logarithmically in time and width, and this one's current
+falls tenfold per 73 mV at ss, 0 C (DC sweep of the device), so a wider one gains little. The floor carries 3.3 nA while running at ff, 70 C,
+0.60 V, 200 nA and moves the pumped clamp level by 6 mV (one-off oscillator runs, extracted core).
