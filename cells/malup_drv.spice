@@ -62,7 +62,8 @@ xng2n phi2_ng u2 vss vss sg13_lv_nmos w=2u l=0.3u                  ; as xng1n
 * When a plate rises, the pump pushes its charge through the other plate's NMOS. With vout far
 * below its steady state at ff, 70 C and 0.60 V that burst sags the pin to 0.38 V, and the core's
 * NMOS alone holds the low plate near 15% of the pin for 40 ns. A second NMOS on each plate, gated
-* by the same net, halves that plateau.
+* by the same net, halves that plateau. While its plate is high it leaks as much as the core's NMOS,
+* about 100 nA at ff, 70 C, so it is no wider than the plateau needs.
 xnp1 p1 phi1_ng vss vss sg13_lv_nmos w=24u l=0.3u ng=4             ; as strong as the core's 24u/0.5u at ff, 70 C for half its gate, L=0.3 carries 1.2 times the current per um there
 xnp2 p2 phi2_ng vss vss sg13_lv_nmos w=24u l=0.3u ng=4             ; as xnp1
 

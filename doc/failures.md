@@ -351,7 +351,10 @@ helper also gave 0% but left the plateau at 9.2% of the pin, too little margin f
 rows, and was not kept. At tt, 0.40 V, 200 nA the 24u helper adds 6.6 nW of input and takes the
 efficiency from 64.07 to 63.24% (convert at tt, extracted core). That run starts from the
 settled-start table made before the change, and vout drifts by -1.35 mV across its window, so the
-table needs a new pass.
+table needs a new pass. At ff, 70 C the helper's off current, about 106 nA at 0.35 V while its plate
+is high (as much as the core's NMOS), costs more: at 0.40 V, 200 nA the input rises from 862.7 to
+893.2 nW, vout falls from 1.6758 to 1.6677 V and still drifts by -7.1 mV, and the efficiency falls
+from 38.8 to 37.3% (convert at ff_hot, extracted core, the same table).
 
 **Clamp net left below vss after a dropout at ss, 0 C.** A dropout couples the clamps' gate net
 below vss by the pin it leaves, and at ss, 0 C only off currents brought it back, so it sat at
