@@ -393,3 +393,24 @@ below vss by the pin it leaves, and at ss, 0 C only off currents brought it back
 ff_hot). A diode recovers the net only logarithmically in time and width, and this one's current
 falls tenfold per 73 mV at ss, 0 C (DC sweep of the device), so a wider one gains little. The floor carries 3.3 nA while running at ff, 70 C,
 0.60 V, 200 nA and moves the pumped clamp level by 6 mV (one-off oscillator runs, extracted core).
+
+## Settled figures
+
+**Settled unloaded point, skip-mode scatter.** settled_unloaded reads +2.0 mV at tt, 0.40 V,
+unloaded (clean-clone .ci/run of commit 178f4ac, extracted core), against 1 mV. The output limit
+cycles the pump every 37 to 50 us, and each cycle's average vout depends on where in the clock
+period the hold began and how many periods the next burst needs. We tried three ways of reading a
+settled value, all on the extracted core at tt, 0.40 V, unloaded.
+- Five cycles in the 0.25 ms window (the CI bench): +2.0 mV.
+- 20 cycles in 1 ms (one-off convert run from the same start): -4.7 mV. The cycle averages range
+  from 1.709 to 1.723 V with a standard deviation of 4.5 mV and no trend (-0.16 mV over cycles 1
+  to 5, -5.0 mV over cycles 5 to 10), and the input power over the 20 cycles is 194.6 nW against
+  206 nW over the first four. A line through N cycles has a spread of about 4.5 sqrt(12/N) mV, so
+  a 1 mV reading needs over 200 cycles, about 10 ms and two CPU-hours.
+- A hold taken only at a falling clk edge (a latch open while clk is high samples full, and idle
+  is lifted only while clk is low), so that every hold stops the pump at the same plate state:
+  +0.96 mV over four cycles (one-off convert run, schematic drive), but the cycle averages still
+  range from 1.719 to 1.725 V and the input power per cycle from 166 to 225 nW, so the pass is
+  chance. Not kept.
+The skip mode's cycle-to-cycle scatter is larger than the row's window can resolve, so the row
+stays unmet with these three records.
