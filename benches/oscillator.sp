@@ -20,7 +20,12 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 .include benches/steady_state.inc
 
 .save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.p1) v(xdut.p2)
-.tran 20n 42u 0 50n
+
+* RUN LENGTH
+* The slowest ring, at ss_cold and 0.35 V with 200 nA, runs at 92.6 kHz (one-off oscillator run,
+* extracted core). 38 us leave two whole periods after the 4 us settle down to 88 kHz, whatever
+* the phase of the first edge.
+.tran 20n 38u 0 50n
 
 .control
 run

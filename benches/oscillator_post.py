@@ -6,7 +6,7 @@ from waveform import (WaveformError, average, crossings, main, phase_shares, rea
                       whole_periods)
 
 SETTLED = 4e-6          # s left for the pin and the ring's first period
-RUN_LENGTH = 42e-6      # s, as in the deck, so that 2 whole periods fit at 80 kHz
+RUN_LENGTH = 38e-6      # s, as in the deck, so that 2 whole periods fit at any phase down to 88 kHz
 LEAST_PERIODS = 2
 LEVEL_POINTS = 1001     # grid points of a settled level
 PLATE_BAND = 0.2        # share of the mid level that a plate must cross by between its edges

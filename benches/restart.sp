@@ -24,7 +24,7 @@ bload nload 0 i = ({iload} + {drain} * u({back} - time)) * min(1, max(v(nload), 
 * END OF RUN
 * The run must not stop and resume, because resume writes the .ic above back into the solution
 * that Newton starts from. This timer counts microseconds once vout is back above 0.9 V after the
-* return, and a single stop ends the run 15 us later.
+* return, and a single stop ends the run there, where every figure ends.
 btimer 0 timer i = 1u * u(time - {back}) * u(v(vout) - 0.9)
 ctimer timer 0 1p
 rtimer timer 0 1T
@@ -39,7 +39,7 @@ rtimer timer 0 1T
 .tran 20n {back + 1.1m} 0 50n
 
 .control
-stop when v(timer) > 15
+stop when v(timer) > 1e-3
 run
 let source = v(src)
 let clk = v(xdut.clk)

@@ -336,3 +336,25 @@ of falling to 0 V, because ngspice reads `{dropout > 0 ? -after : 0}` as +after.
 0.50 and 0.60 V, so the drive is held and the plates stop. The deck now starts vout at most
 3.0 - 3.75 Vin (1.50 V at 0.40 V, 0.75 V at 0.60 V), where the pump runs for the whole window and
 the pin sags while it charges vout, as in each burst of the limit's skip mode.
+
+## Bench run time
+
+**Longer maximum step on the restart bench.** A 1 us maximum step in place of 50 ns cut the
+restart run at ff_hot from 42,000 to 11,700 timepoints, but the ring never started after the
+return. With steps that long the solver kept the circuit at its balance point for the whole
+1.1 ms, and the post script found no full-swing clock period (one-off restart run at ff_hot,
+0.40 V, 100 nA, extracted core). Not kept, and every bench that starts the ring keeps 50 ns.
+
+**Longer maximum step on the start-up bench.** A 200 ns maximum step took 28,007 timepoints in
+place of 29,106 for the tt start-up at 0.40 V and no less CPU time. Between clock edges the
+truncation error already holds the step near 85 ns, and each edge takes about 190 steps under
+10 ns. t_vout_us moved from 305.067 to 305.142 us and t_osc_us from 64.847 to 64.840 us (one-off
+start-up runs at tt, 0.40 V, 100 nA, extracted core). Not kept.
+
+**KLU on the benches with an operating point.** Device evaluation takes about 91% of the CPU time
+(oscillator bench at tt, 0.40 V, 200 nA: 36.6 of 40.0 s in matrix load), so the linear solver
+can save little. In runs side by side KLU saved 1.4% on the oscillator bench at ff_hot, 0.40 V,
+200 nA, moved both_low_pct from 0.3830 to 0.3835 there, and reached its operating point through
+gmin stepping after a singular matrix at xdut.xdrv.s2, where the default solver converged at
+once (one-off oscillator runs, extracted core). It is kept only on the start-up bench, which starts
+from uic and saved 3.8% there.
