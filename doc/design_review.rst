@@ -241,7 +241,7 @@ run in the last column.
        three attempts with 10 to 30 fF on those nodes or on every inner
        node still stopped within 3 us at ff_hot (doc/failures.md). The CPU
        time was cut instead: convert runs 0.1 ms from a settled start (R22),
-       the oscillator bench 42 us from the reference's own operating
+       the oscillator bench 38 us from the reference's own operating
        point, and reltol is 3e-4 (1e-3 stopped at ff_hot).
      - .ci/run prints its wall and CPU time. The clean-clone .ci/run of
        commit 63359dc, with the tracking ring and the plate clamps, took
@@ -390,12 +390,18 @@ Review of the drawn core
        0.05 uA at ss_cold and 0.45 uA at ff_hot while the limit holds the
        full store, and case (a) 1.12 uA at tt and 0.67 uA at ss_cold, the
        pump's normal draw at 0.35 V and 200 nA. Case (a) at ff_hot draws
-       4.58 uA: the lower threshold there is 1.85 V, above what the pump can
-       hold from 0.35 V, and the restarted pump sags the pin to 0.23 V and
-       holds until the load drains vout to about 1.45 V. That row stays
-       open (signoff/pending). At each hold both plates fall and stage 4's
-       PMOS returns about 25 mV of vout into its flying capacitor, so the
-       unloaded skip mode repeats every 37 to 50 us.
+       4.58 uA and stays open (signoff/pending, out of reach for the limit).
+       One-off return runs with an ideal comparator in place of the limit
+       released at 1.74, 1.65 and 1.45 V and drew 4.63, 4.50 and 4.97 uA:
+       the stages keep their 0.60 V charge through the hold (s1 0.89 V, s2
+       1.25 V, s3 1.54 V), so at the first burst stage 1 latches with a1 at
+       the pin and b1 at s1, whatever the release level, until the load has
+       drained s3, s2 and s1 through vout about 320 us after the step. Holds
+       that keep the pin up meet 2 uA only because the pump then delivers
+       nothing (doc/failures.md). The fix is a core stage that cannot latch,
+       owed with the next revision of the drawn core. At each hold both
+       plates fall and stage 4's PMOS returns about 25 mV of vout into its
+       flying capacitor, so the unloaded skip mode repeats every 37 to 50 us.
    * - R21
      - Nothing bounds vout: unloaded at 0.60 V it reaches 2.70 V at ff_hot
        and 2.92 V at tt.
