@@ -8,8 +8,11 @@ CONFIG ?= signoff/malup.toml
 BENCH ?= convert
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GDS := build/gds/malup_core.gds
+EXTRACTED := build/magic/malup_core.spice
+JOINED := build/extracted/malup_core_joined.spice
 
-.PHONY: all demo sim test unit signoff layout core-picture phase-gap bench-times well-bias crossings settle
+.PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle
 
 all: test
 
@@ -19,10 +22,10 @@ $(VENV)/bin/python: requirements.txt
 	touch $@
 
 # MAIN JOB
-demo: $(VENV)/bin/python
+demo: $(VENV)/bin/python $(JOINED)
 	signoff sim signoff/malup.toml convert --corner tt
 
-sim: $(VENV)/bin/python
+sim: $(VENV)/bin/python $(JOINED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # WHAT CI RUNS
@@ -32,7 +35,7 @@ unit: $(VENV)/bin/python
 	python -m pytest -q tests
 
 # only PASS and OPEN go on; OPEN means every failure is on signoff/pending
-signoff: $(VENV)/bin/python layout
+signoff: $(VENV)/bin/python layout $(JOINED)
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -58,6 +61,23 @@ well-bias: $(VENV)/bin/python
 # DRAWN CORE
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
+
+$(GDS): layout/malup_core.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
+
+# Magic's netlist comes from the core's own configuration and is copied aside, because signoff
+# writes build/extracted/malup_core.spice from whichever configuration ran last, and for
+# signoff/malup.toml that is the joined netlist itself.
+$(EXTRACTED): $(GDS) cells/malup_core.spice signoff/malup_core.toml
+	signoff extract signoff/malup_core.toml malup_core
+	@mkdir -p $(@D)
+	cp build/extracted/malup_core.spice $@
+
+# the netlist that signoff/malup.toml simulates for the core
+joined: $(JOINED)
+
+$(JOINED): $(EXTRACTED) layout/join_fingers.py $(VENV)/bin/python
+	python layout/join_fingers.py $(EXTRACTED) $@
 
 # PYTHON_EXE is a Python with the klayout module
 core-picture: layout

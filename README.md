@@ -97,6 +97,7 @@ makes a Python venv from requirements.txt on first use.
 | `make demo` | the main job: the convert bench at the typical corner through `signoff sim`, printing its figures |
 | `make test` | the unit tests of the measurement scripts, the drawn core, then `signoff run` on every configuration in signoff/ |
 | `make layout` | the drawn core from layout/malup_core.py into build/gds/malup_core.gds |
+| `make joined` | Magic's extracted core with its parallel fingers joined, build/extracted/malup_core_joined.spice, which `make test`, `make sim` and `make demo` make first |
 | `make core-picture` | the plan view doc/core_layout.png from that GDS |
 | `make sim BENCH=startup CORNER=ss_cold` | one bench at one corner |
 | `make phase-gap` | the phase-gap sweep of the pump bench at tt, written to doc/phase_gap.md |
@@ -107,7 +108,11 @@ makes a Python venv from requirements.txt on first use.
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over
 the corners and mismatch, checks the drawn core (DRC, LVS, extraction) and judges every figure against
-the locked limits in signoff/malup.limits.toml and signoff/malup_core.limits.toml. Only a last line of
+the locked limits in signoff/malup.limits.toml and signoff/malup_core.limits.toml. The macro's benches
+simulate the core from Magic's extraction with each set of parallel fingers joined into one device
+of as many fingers (layout/join_fingers.py), 21 devices in place of 191 with every wiring capacitor
+kept, because device evaluation takes nine tenths of the CPU time and the joined netlist halves it.
+signoff/malup_core.toml stays on Magic's own netlist. Only a last line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending,
 and it is not a sign-off.
 
@@ -117,7 +122,7 @@ and it is not a sign-off.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per leaf block, and the top malup.spice |
 | benches/ | the ngspice decks (convert, startup, restart, return, oscillator, limit, pump, settle), their Python measurement scripts, the settled-start table and its generator, and the record and crossing scripts |
-| layout/ | the klayout.db script that draws malup_core |
+| layout/ | the klayout.db script that draws malup_core, and the generator that joins the parallel fingers of its extracted netlist |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits, and the pending list |
 | doc/ | design review table, failure log, records (phase gap, well bias, bench times) and the core's plan view |
 | tests/ | unit tests of the measurement scripts with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
