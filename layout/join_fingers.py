@@ -1,4 +1,4 @@
-"""Join the parallel fingers of Magic's extracted netlist into one multi-finger device each."""
+"""Join the parallel fingers of Magic's extracted netlist into one device each, with a multiplier."""
 
 import re
 import sys
@@ -54,19 +54,20 @@ def parse_finger(number, words):
     missing = [key for key in REQUIRED if key not in parameters]
     if missing:
         raise NetlistError(f"{where}: {name} has no {', '.join(missing)}")
+    for key in ("m", "ng"):
+        if key in parameters:
+            raise NetlistError(f"{where}: {name} is already multiplied ({key}={parameters[key]})")
     numbers = {key: value(parameters[key], f"{where}, {name}") for key in SUMMED}
-    fingers = round(value(parameters.pop("ng", "1"), f"{where}, {name}"))
     kept = {key: text for key, text in parameters.items() if key not in SUMMED}
     return {"name": name, "nets": (drain, gate, source, bulk), "model": model,
-            "numbers": numbers, "fingers": fingers, "kept": kept}
+            "numbers": numbers, "kept": kept}
 
 
 def group_key(finger):
     drain, gate, source, bulk = finger["nets"]
     ends = tuple(sorted((drain, source)))
-    width_per_finger = f"{finger['numbers']['w'] / finger['fingers']:.6g}"
-    return (finger["model"].lower(), ends, gate, bulk, width_per_finger,
-            tuple(sorted(finger["kept"].items())))
+    width = f"{finger['numbers']['w']:.6g}"
+    return (finger["model"].lower(), ends, gate, bulk, width, tuple(sorted(finger["kept"].items())))
 
 
 def joined_line(fingers):
@@ -82,15 +83,21 @@ def joined_line(fingers):
         for key in SUMMED:
             totals[key] += numbers[swap.get(key, key)]
 
+    # Each of the m copies carries the mean area and perimeter, so that the copies add up to
+    # Magic's totals. A count in ng instead would take the kit's multi-finger model, whose outer
+    # fringe capacitance is divided by ng, and the gate capacitance would no longer be Magic's.
+    count = len(fingers)
+    means = {key: total / count for key, total in totals.items()}
+
     # The kit's model takes an 'as' of zero as not extracted and estimates both areas from w and
     # ng, so a joined device with no source area would not simulate Magic's areas.
-    if totals["as"] <= 1e-50:
+    if means["as"] <= 1e-50:
         raise NetlistError(f"{first['name']} and its parallel fingers have no source area")
 
     words = [first["name"], drain, gate, source, bulk, first["model"]]
-    words += [f"{key}={totals[key]:.9g}" for key in SUMMED]
-    words.append(f"ng={sum(finger['fingers'] for finger in fingers)}")
+    words += [f"{key}={means[key]:.9g}" for key in SUMMED]
     words += [f"{key}={text}" for key, text in first["kept"].items()]
+    words.append(f"m={count}")
     return " ".join(words)
 
 
@@ -127,7 +134,7 @@ def join(text):
                 groups[key] = []
                 output.append(key)
             groups[key].append(finger)
-            fingers_read += finger["fingers"]
+            fingers_read += 1
             continue
         if inside and first.startswith("x") and any(word.lower() in TRANSISTORS for word in words):
             raise NetlistError(f"line {number}: unparsed transistor line: {' '.join(words)}")
@@ -146,7 +153,7 @@ def join(text):
     written = [line.split() for line in output]
     devices = [words for words in written
                if len(words) > 5 and words[0][0] in "xX" and words[5].lower() in TRANSISTORS]
-    fingers_written = sum(int(dict(word.split("=") for word in words[6:])["ng"]) for words in devices)
+    fingers_written = sum(int(dict(word.split("=") for word in words[6:])["m"]) for words in devices)
     if fingers_written != fingers_read:
         raise NetlistError(f"{fingers_read} transistors read but {fingers_written} fingers written")
     return output, fingers_read, len(devices)

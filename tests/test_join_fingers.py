@@ -30,12 +30,13 @@ def test_turned_fingers_sum(tmp_path):
     assert result.returncode == 0, result.stderr
     (nets, parameters), = devices(target).values()
     assert nets == ["b", "a", "s", "s"]
-    assert parameters["ng"] == "3"
-    assert float(parameters["w"]) == pytest.approx(15e-6)
-    assert float(parameters["as"]) == pytest.approx(1.7e-12 + 0.95e-12 + 0.95e-12)
-    assert float(parameters["ad"]) == pytest.approx(0.95e-12 + 0.95e-12 + 1.7e-12)
-    assert float(parameters["ps"]) == pytest.approx(10.68e-6 + 5.38e-6 + 5.38e-6)
-    assert float(parameters["pd"]) == pytest.approx(5.38e-6 + 5.38e-6 + 10.68e-6)
+    assert parameters["m"] == "3"
+    assert "ng" not in parameters
+    assert float(parameters["w"]) == pytest.approx(5e-6)
+    assert 3 * float(parameters["as"]) == pytest.approx(1.7e-12 + 0.95e-12 + 0.95e-12)
+    assert 3 * float(parameters["ad"]) == pytest.approx(0.95e-12 + 0.95e-12 + 1.7e-12)
+    assert 3 * float(parameters["ps"]) == pytest.approx(10.68e-6 + 5.38e-6 + 5.38e-6)
+    assert 3 * float(parameters["pd"]) == pytest.approx(5.38e-6 + 5.38e-6 + 10.68e-6)
     assert parameters["l"] == "0.3u"
     assert parameters["pre_layout"] == "0"
 
@@ -54,9 +55,9 @@ def test_devices_apart(tmp_path):
     assert result.returncode == 0, result.stderr
     found = devices(target)
     assert sorted(found) == ["X0", "X1", "X2"]
-    assert found["X0"][1]["ng"] == "2"
-    assert found["X1"][1]["ng"] == "1"
-    assert found["X2"][1]["ng"] == "1"
+    assert found["X0"][1]["m"] == "2"
+    assert found["X1"][1]["m"] == "1"
+    assert found["X2"][1]["m"] == "1"
 
 
 @pytest.mark.parametrize("name, says", [
@@ -64,6 +65,7 @@ def test_devices_apart(tmp_path):
     ("fingers_unparsed.spice", "unparsed transistor line"),
     ("fingers_unterminated.spice", "ends inside .subckt"),
     ("fingers_bad_number.spice", "is not a number"),
+    ("fingers_multiplied.spice", "already multiplied"),
     ("garbled.dat", "no .subckt"),
     ("no_such_netlist.spice", "cannot read"),
 ])

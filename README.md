@@ -110,8 +110,9 @@ The project needs `signoff`, the sign-off command of this workplace, which runs 
 the corners and mismatch, checks the drawn core (DRC, LVS, extraction) and judges every figure against
 the locked limits in signoff/malup.limits.toml and signoff/malup_core.limits.toml. The macro's benches
 simulate the core from Magic's extraction with each set of parallel fingers joined into one device
-of as many fingers (layout/join_fingers.py), 21 devices in place of 191 with every wiring capacitor
-kept, because device evaluation takes nine tenths of the CPU time and the joined netlist halves it.
+with a multiplier (layout/join_fingers.py), 21 devices in place of 191 with every wiring capacitor
+kept, because device evaluation takes nine tenths of the CPU time and the joined netlist saves about
+40% of it with the same figures.
 signoff/malup_core.toml stays on Magic's own netlist. Only a last line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending,
 and it is not a sign-off.

@@ -436,3 +436,20 @@ can save little. In runs side by side KLU saved 1.4% on the oscillator bench at 
 gmin stepping after a singular matrix at xdut.xdrv.s2, where the default solver converged at
 once (one-off oscillator runs, extracted core). It is kept only on the start-up bench, which starts
 from uic and saved 3.8% there.
+
+## Joined core netlist
+
+**Magic's netlist through the macro's configuration.** Once signoff/malup.toml names the joined
+netlist as the core's extraction, `signoff extract` on that configuration writes the joined netlist
+back into build/extracted/malup_core.spice in place of Magic's, so the generator would have read its
+own output. The Makefile therefore extracts through signoff/malup_core.toml, which stays on Magic's
+netlist, and copies it to build/magic/ before joining.
+
+**Joined fingers as one multi-finger device.** Joining each group into one device with ng set to its
+finger count takes the kit's multi-finger model, which divides the outer fringe capacitance by ng.
+For eight NMOS fingers of 4 by 0.5 um at tt the gate capacitance fell from 51.5 to 40.3 fF at 0 V
+and from 154.4 to 143.3 fF at 0.4 V (one-off AC runs of one device). On the convert bench at tt,
+0.40 V, 200 nA vout rose from 1.7418 to 1.7448 V, the efficiency from 63.26 to 63.97% and the drift
+from -1.34 to +1.09 mV (one-off convert runs, extracted core as Magic wrote it and joined). Not
+kept. The generator writes a multiplier m with the mean areas and perimeters instead, which gave
+1.7418 V, 63.26% and -1.34 mV at the same point.
