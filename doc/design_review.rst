@@ -65,10 +65,11 @@ not yet built says so.
      - The sign-off run takes about 30 minutes on 8 cores and over 100 on 2.
      - serious
      - Steady-state benches start from .ic at the expected node voltages,
-       the startup bench stops a few periods after Vout passes 0.9 V.
+       the startup bench stops where Vout passes 0.9 V.
      - .ci/run prints the wall time of each sign-off run; each bench's CPU
-       time is in doc/bench_times.md. The clean-clone .ci/run took 1317 s
-       of wall time and 118.3 CPU-minutes on 8 cores (see R16).
+       time is in doc/bench_times.md. The clean-clone .ci/run of commit
+       d724ad8 took 888 s of wall time and 81.9 CPU-minutes on 8 cores
+       (see R16), about 41 minutes of wall time on 2 cores.
    * - R6
      - At start-up the pump pulls the pin to 0.22 to 0.34 V, below what a
        beta multiplier needs at ss_cold; the clock stops and Vout falls.
@@ -253,9 +254,16 @@ run in the last column.
        99.1 CPU-minutes (120.8 before the cuts above, 239 CPU-minutes for
        the sign-off run before the first cuts). The clean-clone .ci/run of
        commit 178f4ac, with the output limit, the return and limit benches
-       and the settled starts, took 1462 s and 144.0 CPU-minutes, so the
-       budget is missed again and the finding is open (cpu_budget in
-       signoff/pending); doc/bench_times.md gives each bench of that run.
+       and the settled starts, took 1462 s and 144.0 CPU-minutes, over the
+       budget. Device evaluation is about nine tenths of each run, and
+       Magic's netlist gives each finger of the core its own device (191
+       against 25 in the schematic), so the macro's benches now simulate
+       it with parallel fingers joined into one device with a multiplier
+       (layout/join_fingers.py), which gives the same figures to four or
+       five digits; start-up also stops where vout passes 0.9 V and the
+       oscillator bench runs 38 us. The clean-clone .ci/run of commit d724ad8 took
+       888 s and 81.9 CPU-minutes; doc/bench_times.md gives each bench of
+       that run.
    * - R17
      - Convert does not settle at ss_cold.
      - minor
@@ -386,11 +394,12 @@ Review of the drawn core
        case: 4.283 uA at a pin of 0.3143 V and vout 2.750 V at tt, and case
        (b) latched at every corner from a 1.95 V store (7.64 uA at ff_hot).
        With the limit
-       (clean-clone .ci/run of commit 178f4ac, extracted core): case (b) draws 0.11 uA at tt,
+       (clean-clone .ci/run of commit d724ad8, extracted core): case (b) draws 0.11 uA at tt,
        0.05 uA at ss_cold and 0.45 uA at ff_hot while the limit holds the
-       full store, and case (a) 1.12 uA at tt and 0.67 uA at ss_cold, the
+       full store, and case (a) 1.16 uA at tt and 0.68 uA at ss_cold, the
        pump's normal draw at 0.35 V and 200 nA. Case (a) at ff_hot draws
-       4.58 uA and stays open (signoff/pending, out of reach for the limit).
+       4.70 uA and stays open, out of reach for the limit (signoff/pending
+       and the records in doc/attempts/).
        One-off return runs with an ideal comparator in place of the limit
        released at 1.74, 1.65 and 1.45 V and drew 4.63, 4.50 and 4.97 uA:
        the stages keep their 0.60 V charge through the hold (s1 0.89 V, s2
@@ -409,11 +418,11 @@ Review of the drawn core
      - The output limit of R20.
      - vout_max_unloaded (convert at 0.60 V, unloaded, every corner):
        the peak over the first one or two limit cycles of a 0.1 ms run that
-       starts at 1.70 V, 1.824 V at tt, 1.862 V at ss_cold and 1.938 V at ff_hot (clean-clone .ci/run of commit 178f4ac, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
+       starts at 1.70 V, 1.823 V at tt, 1.861 V at ss_cold and 1.941 V at ff_hot (clean-clone .ci/run of commit d724ad8, extracted core), against 2.0 V. The device-voltage rows on the start-up, restart and
        return benches (gate_oxide_*, drain_source_*) judge every core MOS
        against the SG13G2 Process Specification, sections 2.1 and 2.2
        (VGS at most 1.65 V, BVDSS at least 2.0 V NMOS and 2.2 V PMOS):
-       at most 0.99 V on any gate and 0.99 V drain to source, on stage 1 after the return step at tt (clean-clone .ci/run of commit 178f4ac, extracted core). Without the limit the latched case of R20 put
+       at most 0.96 V on any gate and 0.96 V drain to source, on stage 1 after the return step at tt (clean-clone .ci/run of commit d724ad8, extracted core). Without the limit the latched case of R20 put
        0.77 V across the stage-4 devices, inside the ratings, so the
        reading that the ratings are exceeded is not borne out.
    * - R22
@@ -430,33 +439,45 @@ Review of the drawn core
      - convert prints vout_drift_mv, the signed drift from a straight line
        through clock-period (or limit-cycle) averages; rows settled_400,
        settled_350 and settled_unloaded hold it within 1 mV.
-       Clean-clone CI run (extracted core): -0.22 to +0.15 mV at
-       every loaded point; at tt the settled figures are vout 1.7438 V and
-       64.1% efficiency at 200 nA, where the bound before was 1.669 V and
+       The clean-clone .ci/run of commit d724ad8 (extracted core), after
+       the table was remade for the present drive: -0.07 to +0.18 mV at
+       every loaded point; at tt the settled figures are vout 1.7394 V and
+       62.7% efficiency at 200 nA, where the bound before was 1.669 V and
        50.5%. Unloaded at 0.40 V the limit cycles the pump every 37 to 50
-       us and the input power over four whole cycles is 206 nW, but the
-       cycle averages of vout scatter by about 2 mV, so settled_unloaded
-       reads +2.0 mV and stays open (signoff/pending).
+       us and the input power over four whole cycles is 198 nW (194.6 nW
+       over 20 cycles in a one-off 1 ms run), but the cycle averages of
+       vout scatter with a standard deviation of 4.5 mV and no trend, so
+       settled_unloaded reads -4.99 mV. A window of whole cycles cannot
+       resolve 1 mV without about 200 cycles, and a hold taken at a clock
+       edge did not make the cycles repeat, so the row is out of reach
+       (three records in doc/attempts/, signoff/pending).
    * - R23
      - clock_swing counts the plates' undershoot below vss and reads 118 to
        130%.
      - minor
      - The swing is taken between the settled high and low levels of each
        half period (the median of its middle half).
-     - clock_swing at 0.35 and 0.60 V, every corner: 95.8% at ss_cold, 0.35 V to 100.8% at ss_cold, 0.60 V (clean-clone .ci/run of commit 178f4ac), where it read 118 to 130%.
+     - clock_swing at 0.35 and 0.60 V, every corner: 95.9% at ss_cold, 0.35 V to 100.8% at ss_cold, 0.60 V (clean-clone .ci/run of commit d724ad8), where it read 118 to 130%.
    * - R24
      - The plate clamps' gate net has no floor device and kick forward-biases
        its n+ junctions at ff_hot, 0.60 V.
      - minor
-     - None yet for the re-arm; the drive is not drawn, so its guard ring
-       is owed with its layout.
+     - A diode-connected PMOS (16u/1u, its well on vin) returns the
+       clamps' gate towards vss while vin is low. The drive is not drawn,
+       so the guard ring around kick is owed with its layout.
      - The restart bench prints clamp_return_v and clamp_held_pct, the
        largest share of the pin that the clamps' gate reaches while the
-       drive holds the plates: 81% at ff_hot and 59% at tt, but
-       10.6% at ss_cold, where the gate is still at -0.33 V when vin
-       returns (clean-clone .ci/run of commit 178f4ac). The clamps are not re-armed at ss_cold,
-       which stays open (signoff/pending). The kick node's junction
+       drive holds the plates: 81% at ff_hot, 67% at tt and 46% at
+       ss_cold, where the gate is at -0.19 V when vin returns
+       (clean-clone .ci/run of commit d724ad8; 10.6% and -0.33 V at ss_cold
+       without the floor). A diode's current falls tenfold per 73 mV at ss,
+       0 C, so a wider floor gains little, and the re-arm at ss_cold stays
+       partial (signoff/pending). The kick node's junction
        current at ff_hot, 0.60 V (PSP operating-point ijs and ijd of
        xkickfloor and xkickpass, one-off oscillator run, schematic drive):
        peak 4.42 nA and mean 9.3 pA unloaded, peak 1.26 nA and mean 5.9 pA
        at 200 nA, with kick from -0.51 to +0.33 V.
+       With the plate pull-downs and the clamp floor, one-off runs with
+       extra saves give a peak of 4 pA and a mean of 0.5 pA (oscillator
+       deck, ff_hot, 0.60 V, 200 nA, kick from -0.29 to +0.15 V) and a
+       peak of 3 pA on the restart deck at ff_hot, 0.40 V.

@@ -32,59 +32,64 @@ core is drawn (layout/malup_core.py) and every row simulates its extracted netli
 ## Results
 
 Every figure below is from the `signoff run` of signoff/malup.toml and signoff/malup_core.toml that `make test` ran in .ci/run on
-a clean clone of commit 178f4ac with an empty HOME (ngspice 45, the kit's PSP models). The reference,
+a clean clone of commit d724ad8 with an empty HOME (ngspice 45, the kit's PSP models). The reference,
 oscillator, limit and drive are simulated from their schematics and the core from its extracted
-layout (Magic, capacitance only), although signoff's own table labels those rows "schematic". Vin
-is the open-circuit source voltage behind 20 kohm, and vout carries 100 pF and the load. Each loaded
-convert point starts from its entry in the settled-start table (made by `make settle`) and is read
-over 80 us once it has stopped moving; the drift across that window is printed and judged. The
-unloaded points run in the output limit's skip mode and are read over whole limit cycles.
+layout (Magic, capacitance only, parallel fingers joined), although signoff's own table labels those
+rows "schematic". Vin is the open-circuit source voltage behind 20 kohm, and vout carries 100 pF and
+the load. Each loaded convert point starts from its entry in the settled-start table (made by
+`make settle`) and is read over 80 us once it has stopped moving; the drift across that window is
+printed and judged. The unloaded points run in the output limit's skip mode and are read over whole
+limit cycles.
 
 | Row | Limit | Result | Where | Source | Status |
 |---|---|---|---|---|---|
-| Vout, 0.40 V, 200 nA, tt (vout_typical) | at least 1.20 V | 1.744 V, settled | tt | macro, extracted core | met |
-| Vout, 0.40 V, 200 nA, every corner (vout_400) | at least 1.10 V | 1.535 to 1.744 V, settled | ss_cold | macro, extracted core | met |
-| Vout, 0.35 V, 100 nA, tt at 0 and 70 C (vout_350) | at least 1.00 V | 1.570 and 1.572 V, settled | tt, 0 C | macro, extracted core | met |
-| Efficiency, 0.40 V, 200 nA, tt | at least 40% (stretch 55%) | 64.1%, settled | tt | macro, extracted core | met, stretch met |
-| Input power unloaded, 0.40 V, tt | at most 400 nW | 206 nW over four limit cycles | tt | macro, extracted core | met |
-| Drift of vout across the convert window (own rows) | within 1 mV | -0.22 to +0.15 mV loaded; +2.0 mV unloaded | tt unloaded | macro, extracted core | loaded met, unloaded open |
-| Start-up to 0.9 V, 0.40 V, 100 nA | at most 1000 us | 171 to 855 us | ss_cold | macro, extracted core | met |
-| Reference to 90%, first clock period | at most 1000 us | 155 us, 126 us | ss_cold | macro, extracted core | met |
-| Start-up, mismatch (10 samples at tt) | at most 1000 us | 304 to 309 us | tt | macro, extracted core | met |
-| Start-up from 0.35 V, tt at 0 and 70 C | at most 1000 us | 312 to 740 us | tt, 0 C | macro, extracted core | met |
-| Start-up from 0.32 V, tt (stretch) | at most 1000 us | 788 us | tt | macro, extracted core | met |
+| Vout, 0.40 V, 200 nA, tt (vout_typical) | at least 1.20 V | 1.739 V, settled | tt | macro, extracted core | met |
+| Vout, 0.40 V, 200 nA, every corner (vout_400) | at least 1.10 V | 1.532 to 1.739 V, settled | ss_cold | macro, extracted core | met |
+| Vout, 0.35 V, 100 nA, tt at 0 and 70 C (vout_350) | at least 1.00 V | 1.565 and 1.567 V, settled | tt, 70 C | macro, extracted core | met |
+| Efficiency, 0.40 V, 200 nA, tt | at least 40% (stretch 55%) | 62.7%, settled | tt | macro, extracted core | met, stretch met |
+| Input power unloaded, 0.40 V, tt | at most 400 nW | 198 nW over four limit cycles | tt | macro, extracted core | met |
+| Drift of vout across the convert window (own rows) | within 1 mV | -0.07 to +0.18 mV loaded; -4.99 mV unloaded | tt unloaded | macro, extracted core | loaded met, unloaded out of reach |
+| Start-up to 0.9 V, 0.40 V, 100 nA | at most 1000 us | 175 to 865 us | ss_cold | macro, extracted core | met |
+| Reference to 90%, first clock period | at most 1000 us | 181 us, 131 us | ss_cold | macro, extracted core | met |
+| Start-up, mismatch (10 samples at tt) | at most 1000 us | 309 to 317 us | tt | macro, extracted core | met |
+| Start-up from 0.35 V, tt at 0 and 70 C | at most 1000 us | 315 to 747 us | tt, 0 C | macro, extracted core | met |
+| Start-up from 0.32 V, tt (stretch) | at most 1000 us | 794 us | tt | macro, extracted core | met |
 | Monotonic start-up (fall of the period average) | 0 mV | 0 at every corner, at 0.35 V and in the 10 samples | | macro, extracted core | met |
-| Clock frequency, 0.40 to 0.60 V, every corner | 80 to 500 kHz | 110.4 to 450.3 kHz | ss_cold 0.40 V, ff_hot 0.40 V | macro, extracted core | met |
-| Clock frequency, mismatch | 80 to 500 kHz | 232.0 to 240.5 kHz (0.40 V), 204.8 to 215.7 kHz (0.60 V), sigma 1.5% and 1.8% | tt | macro, extracted core | met |
-| Plate swing between settled levels, 0.35 and 0.60 V | at least 95% | 95.8 to 100.8% | ss_cold 0.35 V | macro, extracted core | met |
+| Clock frequency, 0.40 to 0.60 V, every corner | 80 to 500 kHz | 110.3 to 452.9 kHz | ss_cold 0.40 V, ff_hot 0.40 V | macro, extracted core | met |
+| Clock frequency, mismatch | 80 to 500 kHz | 231.9 to 240.4 kHz (0.40 V), 205.7 to 216.3 kHz (0.60 V) | tt | macro, extracted core | met |
+| Plate swing between settled levels, 0.35 and 0.60 V | at least 95% | 95.9 to 100.8% | ss_cold 0.35 V | macro, extracted core | met |
 | Both plates above half the pin (own row) | at most 1% | 0% everywhere, mismatch too | | macro, extracted core | met |
-| Neither plate below a tenth of the pin (own row) | at most 1% | at most 0.64% except 2.24 and 2.30% at ff_hot, 0.60 V | ff_hot 0.60 V | macro, extracted core | open at ff_hot 0.60 V |
-| Output limit, upper threshold (own rows) | 1.35 to 1.95 V | 1.759 to 1.911 V; 1.743 to 1.798 V over 10 samples | ff_hot 0.60 V | limit bench, schematic | met |
-| Output limit, hysteresis (own rows) | at least 10 mV | 25.3 to 44.8 mV | ff_hot 0.35 V | limit bench, schematic | met |
-| Output limit, own current (own row) | at most 5 nA | 2.3 to 16.7 nA | ff_hot 0.60 V | limit bench, schematic | open at tt 0.60 V and ff_hot |
-| Highest vout, unloaded, 0.60 V (own row) | at most 2.0 V | 1.824 to 1.938 V | ff_hot | macro, extracted core | met |
-| Pin current after a weaker source or a dropout under a full store (own rows) | at most 2 uA | 0.05 to 1.12 uA; 4.58 uA after the step to 0.35 V at ff_hot | ff_hot | macro, extracted core | open at ff_hot |
-| Core device voltages over start-up, restart and return (own rows) | gate 1.65 V, drain to source 2.0 V | at most 0.99 V and 0.99 V | tt, return step, stage 1 | macro, extracted core | met |
+| Neither plate below a tenth of the pin (own row) | at most 1% | 0% everywhere, mismatch too | | macro, extracted core | met |
+| Output limit, upper threshold (own rows) | 1.35 to 1.95 V | 1.759 to 1.911 V; 1.743 to 1.799 V over 10 samples | ff_hot 0.60 V | limit bench, schematic | met |
+| Output limit, hysteresis (own rows) | at least 10 mV | 25.3 to 45.0 mV | ff_hot 0.35 V | limit bench, schematic | met |
+| Output limit, own current (own row) | at most 5 nA | 2.1 to 15.3 nA | ff_hot 0.60 V | limit bench, schematic | open at ff_hot |
+| Highest vout, unloaded, 0.60 V (own row) | at most 2.0 V | 1.823 to 1.941 V | ff_hot | macro, extracted core | met |
+| Pin current after a weaker source or a dropout under a full store (own rows) | at most 2 uA | 0.05 to 1.16 uA; 4.70 uA after the step to 0.35 V at ff_hot | ff_hot | macro, extracted core | out of reach at ff_hot |
+| Core device voltages over start-up, restart and return (own rows) | gate 1.65 V, drain to source 2.0 V | at most 0.96 V and 0.96 V | tt, return step, stage 1 | macro, extracted core | met |
 | Core Vout at 80 kHz, 0.40 V, 200 nA (core_vout) | at least 1.10 V | 1.364 to 1.584 V | ss_cold | core alone, extracted | met |
 | Core DRC, LVS, planted phase-strap fault | zero errors, match, caught | zero, match, caught | | drawn core | met |
-| Restart after a dropout (own row) | 0 mV | 0 at ff_hot, 0.022 mV at tt, 0.75 mV at ss_cold | ss_cold | macro, extracted core | open |
+| Restart after a dropout (own row) | 0 mV | 0 at tt and ff_hot, 0.757 mV at ss_cold | ss_cold | macro, extracted core | out of reach at ss_cold |
 | Model against transistors | at most 40 mV | no model yet | | | open |
 
-Other figures of the same run: at tt, 0.40 V, 200 nA the pin sits 17.1 mV peak to peak and the clock
+"Out of reach" marks a row whose three or more recorded attempts (doc/attempts/, named in the row)
+show that the present design cannot meet it; it stays printed as unmet and listed in signoff/pending.
+Other figures of the same run: at tt, 0.40 V, 200 nA the pin sits 17.6 mV peak to peak and the clock
 runs at 236.1 kHz; the restorer switches twice per ring period in every oscillator run. The oscillator
 bench starts vout below the output limit, so above 0.40 V its pin sags by 100 to 200 mV while the pump
 charges vout, as in each burst of the skip mode. The share of the period with both plates below half
-the pin (the dead time) stays under 1% except at ss_cold with 0.35 V, where the final PMOS's own rise
-gives 4.0%. During start-up the pump delivers 249 nA at ss_cold and 848 nA at ff_hot while Vout
+the pin (the dead time) stays under 2% except at ss_cold with 0.35 V, where the final PMOS's own rise
+gives 4.3%. During start-up the pump delivers 249 nA at ss_cold and 839 nA at ff_hot while Vout
 climbs from 0.3 to 0.6 V. Unloaded, the output limit holds the pump and releases it every 37 to 50 us
 at tt and 0.40 V, because at each hold both plates fall and stage 4's PMOS returns about 25 mV of vout
-into its flying capacitor. The limit's release follows the lower threshold by 15 to 26 us. The drawn core covers
-103,729 um2 (doc/core_layout.png, made by `make core-picture`). The whole .ci/run took 1462 s of
-wall time and 144.0 CPU-minutes on 8 cores, over the 120 CPU-minute budget (listed); doc/bench_times.md gives
-every bench of that run, and start-up alone takes 61 of them. `make
-crossings` has not been rerun with the output limit; doc/crossings.md still gives the run on commit
-63359dc. The rows that still miss, and every part not built yet, are listed in signoff/pending with
-their figures; `make test` prints that list.
+into its flying capacitor; a one-off 1 ms run of that point gives 194.6 nW over 20 limit cycles.
+The limit's release follows the lower threshold by 15 to 26 us. After a dropout the plate clamps'
+gate reaches 46% of the pin at ss_cold, 67% at tt and 81% at ff_hot while the drive holds the plates.
+The drawn core covers 103,729 um2 (doc/core_layout.png, made by `make core-picture`). The whole
+.ci/run took 888 s of wall time and 81.9 CPU-minutes on 8 cores, inside the 120 CPU-minute budget;
+doc/bench_times.md gives every bench of that run, and start-up takes 32 of them. `make crossings`
+has not been rerun with the output limit; doc/crossings.md still gives the run on commit 63359dc.
+The rows that still miss, and every part not built yet, are listed in signoff/pending with their
+figures; `make test` prints that list.
 
 ## Set-up and use
 
@@ -112,8 +117,9 @@ the locked limits in signoff/malup.limits.toml and signoff/malup_core.limits.tom
 simulate the core from Magic's extraction with each set of parallel fingers joined into one device
 with a multiplier (layout/join_fingers.py), 21 devices in place of 191 with every wiring capacitor
 kept, because device evaluation takes nine tenths of the CPU time and the joined netlist saves about
-40% of it with the same figures.
-signoff/malup_core.toml stays on Magic's own netlist. Only a last line of
+40% of it with the same figures. The copies of a joined device share one mismatch draw, so in the
+mismatch samples each core device varies as one finger would, more than its drawn fingers do
+together. signoff/malup_core.toml stays on Magic's own netlist. Only a last line of
 SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed is on signoff/pending,
 and it is not a sign-off.
 
