@@ -11,6 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/malup_core.gds
 EXTRACTED := build/magic/malup_core.spice
 JOINED := build/extracted/malup_core_joined.spice
+DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
 
 .PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle
 
@@ -60,10 +61,10 @@ well-bias: $(VENV)/bin/python
 
 # DRAWN CORE
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
+	$(DRAW)
 
 $(GDS): layout/malup_core.py
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
+	$(DRAW)
 
 # Magic's netlist comes from the core's own configuration and is copied aside, because signoff
 # writes build/extracted/malup_core.spice from whichever configuration ran last, and for
