@@ -13,7 +13,13 @@ EXTRACTED := build/magic/malup_core.spice
 JOINED := build/extracted/malup_core_joined.spice
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
 
+MODEL := build/model/malup_run
+MODEL_BENCH := build/model/malup_bench
+MODEL_SOURCES := model/malup_pkg.sv model/malup.sv
+VERILATE := verilator --binary --timing -j 1 -Wall -Wno-DECLFILENAME
+
 .PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle
+.PHONY: model model-check charge-time load-curve
 
 all: test
 
@@ -32,11 +38,11 @@ sim: $(VENV)/bin/python $(JOINED)
 # WHAT CI RUNS
 test: unit signoff
 
-unit: $(VENV)/bin/python
+unit: $(VENV)/bin/python model-check
 	python -m pytest -q tests
 
 # only PASS and OPEN go on; OPEN means every failure is on signoff/pending
-signoff: $(VENV)/bin/python layout $(JOINED)
+signoff: $(VENV)/bin/python layout $(JOINED) $(MODEL)
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
@@ -48,6 +54,29 @@ signoff: $(VENV)/bin/python layout $(JOINED)
 	    *) echo "$$config: $$verdict (exit $$status)"; exit 1 ;; \
 	  esac; \
 	done
+
+# REAL-NUMBER MODEL
+model: $(MODEL) $(MODEL_BENCH)
+
+$(MODEL): $(MODEL_SOURCES) model/malup_run.sv
+	$(VERILATE) --Mdir build/model/run $^ --top-module malup_run -o ../malup_run
+
+$(MODEL_BENCH): $(MODEL_SOURCES) model/malup_bench.sv
+	$(VERILATE) --Mdir build/model/bench $^ --top-module malup_bench -o ../malup_bench
+
+model-check: $(MODEL_BENCH)
+	$(MODEL_BENCH)
+
+# the model's parameters at every corner, from the model bench through signoff
+build/model/parameters.stamp: $(MODEL) $(JOINED) model/characterise.py cells/*.spice benches/convert.sp benches/limit.sp
+	python model/records.py parameters
+	touch $@
+
+charge-time: $(VENV)/bin/python build/model/parameters.stamp
+	python model/records.py charge-time
+
+load-curve: $(VENV)/bin/python build/model/parameters.stamp
+	python model/records.py load-curve
 
 # RUNS OWED TO THE DESIGN REVIEW
 phase-gap: $(VENV)/bin/python

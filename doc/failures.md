@@ -453,3 +453,30 @@ and from 154.4 to 143.3 fF at 0.4 V (one-off AC runs of one device). On the conv
 from -1.34 to +1.09 mV (one-off convert runs, extracted core as Magic wrote it and joined). Not
 kept. The generator writes a multiplier m with the mean areas and perimeters instead, which gave
 1.7418 V, 63.26% and -1.34 mV at the same point.
+
+## Real-number model
+
+**Pump characterised from an ideal pin.** The first model bench held the pin with an ideal source
+and vout with another, and took the pump's output line from two vout levels at each pin. At tt,
+with the pin at 0.3699 V and vout at 1.7394 V, the pump delivered 135.5 nA, where the macro behind
+20 kohm at the same mean pin and vout delivers 200 nA; the same run with the pin behind 20 kohm
+from 0.40 V gave 193.8 nA (one-off runs, extracted core). The line so taken put the model 36 mV low
+at the agreement point. The bench now feeds the macro from the harvester behind 20 kohm at four
+source levels, as the benches do, and fits the pump's law to the mean pin that each run gives. The
+fitted stage gain comes out at 1.0 to 1.2, above the ideal 1, for the same reason.
+
+**Straight output line.** With a constant switch drop and resistance the fitted gain went to 1.41
+and the vout residuals to 75 mV at tt, because the pump's current rises faster with the pin than
+a straight line through the pin allows. A switch resistance that falls exponentially with the pin,
+as the gate drive of the cross-coupled switches does, brought the residuals under 35 mV at tt.
+
+**Clock as a quadratic in the pin.** The clock peaks near 0.37 V at tt and falls steadily with the
+pin at ff_hot, and a quadratic over 0.28 to 0.60 V missed the clock at the agreement point by 4.4%
+at tt. A cubic misses it by 0.3%.
+
+**Reference at rest.** At ss_cold with a 0.50 V source the operating point found the reference at
+rest, with ibias at 5 mV, and its start-up path lifted it only after 45 us, so the held run saw
+three clock edges. Each run now starts the reference's bias at 0.2 V. Started with the output
+limit's flag already high, the held runs also saw the limit let go while its detector settled, so
+vout now rises through the threshold in 10 us from a running pump, and the run reads the clock
+periods after the limit has held.
