@@ -62,7 +62,7 @@ limit cycles.
 | Neither plate below a tenth of the pin (own row) | at most 1% | 0% everywhere, mismatch too | | macro, extracted core | met |
 | Output limit, upper threshold (own rows) | 1.35 to 1.95 V | 1.759 to 1.911 V; 1.743 to 1.799 V over 10 samples | ff_hot 0.60 V | limit bench, schematic | met |
 | Output limit, hysteresis (own rows) | at least 10 mV | 25.3 to 45.0 mV | ff_hot 0.35 V | limit bench, schematic | met |
-| Output limit, own current (own row) | at most 5 nA | 2.1 to 15.3 nA | ff_hot 0.60 V | limit bench, schematic | open at ff_hot |
+| Output limit, own current (own row) | at most 5 nA | 2.1 to 15.3 nA | ff_hot 0.60 V | limit bench, schematic | out of reach at ff_hot |
 | Highest vout, unloaded, 0.60 V (own row) | at most 2.0 V | 1.823 to 1.941 V | ff_hot | macro, extracted core | met |
 | Pin current after a weaker source or a dropout under a full store (own rows) | at most 2 uA | 0.05 to 1.16 uA; 4.70 uA after the step to 0.35 V at ff_hot | ff_hot | macro, extracted core | out of reach at ff_hot |
 | Core device voltages over start-up, restart and return (own rows) | gate 1.65 V, drain to source 2.0 V | at most 0.96 V and 0.96 V | tt, return step, stage 1 | macro, extracted core | met |

@@ -453,3 +453,30 @@ and from 154.4 to 143.3 fF at 0.4 V (one-off AC runs of one device). On the conv
 from -1.34 to +1.09 mV (one-off convert runs, extracted core as Magic wrote it and joined). Not
 kept. The generator writes a multiplier m with the mean areas and perimeters instead, which gave
 1.7418 V, 63.26% and -1.34 mV at the same point.
+
+## Output limit current at ff, 70 C
+
+**Pull-downs at zero gate voltage.** At ff, 70 C an LV NMOS of 0.15 by 20 um conducts 0.64 nA with
+its gate at vss and 0.6 V across it, and 5.8 nA with 0.1 V on the gate (one-off DC runs of one
+device). Ten times the length gives only a sixth of the current. Once the limit's copies were cut
+to a few tenths of a nanoampere to fit 5 nA at ff_hot, that leakage set the switch there. With
+three copies of 0.02 Iref on the output, full stayed at 0.09 V in two of ten mismatch samples at
+ff_hot, 0.60 V, and with five the hysteresis there fell to -1.7 mV (one-off limit runs, schematic).
+Not kept.
+
+**Long sense device on a small sink.** With the sink at 1.25/12 Iref, a sense device of 0.15 by
+250 um raised the threshold to 1.79 V at tt, but its channel charge held sense up, and on the
+3 mV/us fall the limit did not release above 1.50 V at tt, 0.35 V and at ss_cold (one-off limit
+runs, schematic). Not kept.
+
+**Sense device in the vout well.** The body effect of a vout well on the sense device raised the
+threshold without length, but after the bench's dropout its drain junction left sense at about
+0.2 V with vout empty and the sink unbiased, so full rose to 99 to 100% of the pin when vin
+returned (one-off limit runs at tt, 0.35 V and ss_cold, 0.35 V, schematic). Not kept.
+
+**Long stack on the pump's slope.** With two 1000 um diodes in their own wells and the sink at
+1.25/10 Iref, the charge that the stack's nodes take on the 3 mV/us leg drained into sense after
+it. At tt, 0.35 V the limit tripped at 1.660 V, released at 1.671 V and tripped again at 1.748 V on
+the settling ramp (one-off limit run, schematic). Putting the lower diode in the vout well lifted
+the threshold to 1.793 V and ended the chatter, but that cell failed at ff_hot as above. The
+three attempts at the limit's own current are recorded in its row.
