@@ -91,6 +91,14 @@ has not been rerun with the output limit; doc/crossings.md still gives the run o
 The rows that still miss, and every part not built yet, are listed in signoff/pending with their
 figures; `make test` prints that list.
 
+Two planted circuit faults came after that run, each a patch in tests/faults/ that signoff applies
+to a copy of the project. With the ring's five NMOS starve devices drawn at 10u against the 2.5u
+bias diode, the clock runs at 1646 to 1931 kHz at ff_hot and at 518 and 520 kHz at tt and 0.60 V,
+so oscillator_frequency fails, while ss_cold stays inside at 170 to 236 kHz. With every flying
+capacitor unit drawn at half its side, a quarter of its area, the core's vout at 80 kHz falls to
+0.515 V at tt, 0.255 V at ss_cold and 0.549 V at ff_hot, and core_vout fails. Both come from one-off
+runs of `signoff run --only faults` (schematic oscillator, extracted core).
+
 ## Set-up and use
 
 Two commands do all the set-up on a fresh machine of this workplace's kind (Debian with ngspice 45,
@@ -132,7 +140,7 @@ and it is not a sign-off.
 | layout/ | the klayout.db script that draws malup_core, and the generator that joins the parallel fingers of its extracted netlist |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits, and the pending list |
 | doc/ | design review table, failure log, records (phase gap, well bias, bench times) and the core's plan view |
-| tests/ | unit tests of the measurement scripts with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
+| tests/ | unit tests of the measurement scripts with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
 The real-number model (model/) is not built yet. Python 3 with numpy, scipy, matplotlib and pytest
 from PyPI serves the measurement scripts and tests.
