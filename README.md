@@ -97,7 +97,11 @@ bias diode, the clock runs at 1646 to 1931 kHz at ff_hot and at 518 and 520 kHz 
 so oscillator_frequency fails, while ss_cold stays inside at 170 to 236 kHz. With every flying
 capacitor unit drawn at half its side, a quarter of its area, the core's vout at 80 kHz falls to
 0.515 V at tt, 0.255 V at ss_cold and 0.549 V at ff_hot, and core_vout fails. Both come from one-off
-runs of `signoff run --only faults` (schematic oscillator, extracted core).
+runs of `signoff run --only faults` (schematic oscillator, extracted core). The oscillator fault's 18
+runs took 16 CPU-minutes, ten of them at ff_hot, where each run follows a clock near 1.8 MHz for
+90 to 110 s, and the capacitor fault's three pump runs took 5. With --only faults, signoff
+also reran each configuration's whole spec as its clean reference, 78 CPU-minutes for the macro
+and 5 for the core.
 
 ## Set-up and use
 
