@@ -59,9 +59,11 @@ signoff: $(VENV)/bin/python layout $(JOINED) $(MODEL)
 model: $(MODEL) $(MODEL_BENCH)
 
 $(MODEL): $(MODEL_SOURCES) model/malup_run.sv
+	@mkdir -p $(@D)
 	$(VERILATE) --Mdir build/model/run $^ --top-module malup_run -o ../malup_run
 
 $(MODEL_BENCH): $(MODEL_SOURCES) model/malup_bench.sv
+	@mkdir -p $(@D)
 	$(VERILATE) --Mdir build/model/bench $^ --top-module malup_bench -o ../malup_bench
 
 model-check: $(MODEL_BENCH)

@@ -269,26 +269,30 @@ def polynomial_fit(pins, values, degree=2):
     return np.polyfit(np.asarray(pins) - PIN_CENTRE, values, degree)[::-1]
 
 
-def output_resistance(x, pin, freq, flying):
-    alpha, drop, switch, slope = x
-    return STAGES / (2 * freq * flying) + STAGES * switch * np.exp(-(pin - PIN_CENTRE) / slope)
+def output_resistance(x, pin, freq, flying, pin_low):
+    switch, slope = 10 ** x[2], x[3]
+    return STAGES / (2 * freq * flying) + STAGES * switch * np.exp(-(pin - pin_low) / slope)
 
 
-def pump_current(x, pin, freq, vout, flying):
+def pump_current(x, pin, freq, vout, flying, pin_low):
     alpha, drop = x[0], x[1]
-    return ((STAGES + 1) * alpha * pin - STAGES * drop - vout) / output_resistance(x, pin, freq, flying)
+    return ((STAGES + 1) * alpha * pin - STAGES * drop - vout) / output_resistance(x, pin, freq, flying, pin_low)
 
 
 def fit(points, holds, flying):
     pin, freq, vout, iout = (np.array([point[name] for point in points]) for name in ("vpin", "freq", "vout", "iout"))
+    pin_low = float(np.min(pin))
 
     def error(x):
-        return (pump_current(x, pin, freq, vout, flying) - iout) * output_resistance(x, pin, freq, flying)
+        return (pump_current(x, pin, freq, vout, flying, pin_low) - iout) * output_resistance(x, pin, freq, flying, pin_low)
 
-    solution = least_squares(error, [0.95, 0.05, 50e3, 0.05], bounds=([0.5, -0.5, 0.0, 0.005], [1.5, 0.5, 1e8, 1.0]))
+    # The switch resistance is fitted as its logarithm at the lowest pin, where it matters.
+    solution = least_squares(error, [1.0, 0.05, 5.0, 0.05], bounds=([0.5, -0.5, 0.0, 0.002], [1.5, 0.5, 9.0, 1.0]),
+                             x_scale=[0.1, 0.05, 1.0, 0.02], max_nfev=2000)
     if not solution.success:
         raise CharacterisationError(f"the pump's fit did not converge: {solution.message}")
     alpha, drop, switch, slope = solution.x
+    switch = 10 ** switch
     every = points + holds
     # The clock peaks near 0.37 V at tt and falls steadily with the pin at ff_hot, so it takes a cubic.
     clock = polynomial_fit([point["vpin"] for point in every], [point["freq"] for point in every], 3)
@@ -298,7 +302,7 @@ def fit(points, holds, flying):
         "quiescent": polynomial_fit(pin, [point["ipin"] - (STAGES + 1) * point["iout"] for point in points]),
         "held_pin": polynomial_fit([point["vpin"] for point in holds], [point["ipin"] for point in holds]),
         "held_out": polynomial_fit([point["vpin"] for point in holds], [point["iout"] for point in holds]),
-        "alpha": alpha, "switch_drop": drop, "switch_resistance": switch, "switch_slope": slope,
+        "alpha": alpha, "switch_drop": drop, "switch_resistance": switch, "switch_slope": slope, "pin_low": pin_low,
         "pump_error": float(np.max(np.abs(error(solution.x)))),
         "freq_error": float(np.max(np.abs(clock_error / [point["freq"] for point in every] - 1))),
     }
@@ -357,8 +361,7 @@ def main():
         nearest = min(holds, key=lambda point: abs(point["source"] - source))
         points += running(folder, source, limit_state, nearest["freq"])
     parameters = fit(points, holds, flying)
-    parameters.update(flying=flying, reservoir=reservoir, upper=upper, lower=lower,
-                      pin_low=min(point["vpin"] for point in points + holds))
+    parameters.update(flying=flying, reservoir=reservoir, upper=upper, lower=lower)
     write_parameters(os.path.join(folder, "model_parameters.txt"), parameters)
 
     settled = macro(os.path.join(folder, "convert"))
@@ -381,8 +384,8 @@ def main():
         "switch_resistance_kohm": 1e-3 * parameters["switch_resistance"],
         "switch_slope_mv": 1e3 * parameters["switch_slope"],
         "stage_resistance_kohm": 1e-3 * output_resistance(
-            [parameters[name] for name in ("alpha", "switch_drop", "switch_resistance", "switch_slope")],
-            model["vin_pin"], 1e3 * model["freq_khz"], flying) / STAGES,
+            [parameters["alpha"], parameters["switch_drop"], np.log10(parameters["switch_resistance"]),
+             parameters["switch_slope"]], model["vin_pin"], 1e3 * model["freq_khz"], flying, parameters["pin_low"]) / STAGES,
         "flying_pf": 1e12 * flying,
         "flying_spread_pct": 100 * flying_spread,
         "reservoir_pf": 1e12 * reservoir,

@@ -90,7 +90,7 @@ module malup_bench;
           200.0e3 - 1.0e4 + 2.0e3 + 3.0e3, 1.0e-6);
     check("clock below the lowest pin (Hz)", clock_frequency(sloped, p.pin_low - 0.01), 0.0, 0.0);
     sloped.switch_slope = 0.05;
-    check("output resistance 50 mV above the centre (ohm)", output_resistance(sloped, 250.0e3, PIN_CENTRE + 0.05),
+    check("output resistance 50 mV above the lowest pin (ohm)", output_resistance(sloped, 250.0e3, p.pin_low + 0.05),
           4.0 / (2.0 * 250.0e3 * 14.0e-12) + 4 * 40.0e3 * $exp(-1.0), 1.0);
 
     // CHARGE OF A LARGE STORE

@@ -15,13 +15,13 @@ package malup_pkg;
     real held_out[3];       // current into vout while held, the limit's own and the stages' back flow (A)
     real alpha;             // gain of each stage over the average pin
     real switch_drop;       // loss of each stage (V)
-    real switch_resistance; // each stage's resistance beyond 1 / (2 f C) at PIN_CENTRE (ohm)
+    real switch_resistance; // each stage's resistance beyond 1 / (2 f C) at pin_low (ohm)
     real switch_slope;      // pin rise that divides it by e (V)
     real flying;            // flying capacitance of each branch (F)
     real reservoir;         // pin capacitance (F)
     real upper;             // output limit holds the drive above this (V)
     real lower;             // and releases it below this (V)
-    real pin_low;           // lowest characterised pin (V)
+    real pin_low;           // lowest pin of the pump's characterisation (V)
   } params_t;
 
   function automatic real quadratic(real coefficient[3], real vpin);
@@ -39,7 +39,7 @@ package malup_pkg;
 
   // The switches' gates swing with the pin, so their resistance falls steeply as it rises.
   function automatic real output_resistance(params_t p, real f, real vpin);
-    return STAGES / (2.0 * f * p.flying) + STAGES * p.switch_resistance * $exp(-(vpin - PIN_CENTRE) / p.switch_slope);
+    return STAGES / (2.0 * f * p.flying) + STAGES * p.switch_resistance * $exp(-(vpin - p.pin_low) / p.switch_slope);
   endfunction
 
   function automatic real open_voltage(params_t p, real vpin);

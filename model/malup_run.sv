@@ -1,4 +1,5 @@
-// Runs the model at one source voltage and load and prints its figures as "name = value".
+// Runs the model at one source voltage and load and prints its figures as "name = value". The
+// stopped figures give the time with the pin below the model's range, where its clock stops.
 //   +mode=settle  from vout_start until the window averages of vout stop moving
 //   +mode=charge  from vout_start until vout reaches 1.2 V, with the times at 1.0 and 1.2 V
 module malup_run;
@@ -39,7 +40,7 @@ module malup_run;
 
   // SETTLE
   task automatic settle();
-    real start_time, start_pin, start_out, sum_vout, sum_pin, sum_freq, sum_held, running_time;
+    real start_time, start_pin, start_out, sum_vout, sum_pin, sum_freq, sum_held, running_time, stopped_time;
     real last_mean = 0.0, last_change = 1.0, mean = 0.0, change = 1.0;
     int window, cycles;
     logic was_held;
@@ -52,6 +53,7 @@ module malup_run;
       sum_freq = 0.0;
       sum_held = 0.0;
       running_time = 0.0;
+      stopped_time = 0.0;
       // In the skip mode a window ends where the limit next holds, so that it spans whole cycles.
       cycles = 0;
       forever begin
@@ -63,6 +65,8 @@ module malup_run;
         if (freq > 0.0) begin
           sum_freq += 1.0;
           running_time += period;
+        end else begin
+          stopped_time += period;
         end
         if (held && !was_held) cycles++;
         if (elapsed - start_time >= WINDOW && (cycles == 0 || (held && !was_held))) break;
@@ -85,12 +89,13 @@ module malup_run;
     $display("pout_nw = %.6f", 1e9 * (out_energy - start_out) / (elapsed - start_time));
     $display("efficiency_pct = %.6f", 100.0 * (out_energy - start_out) / (pin_energy - start_pin));
     $display("held_pct = %.6f", 100.0 * sum_held / (elapsed - start_time));
+    $display("stopped_pct = %.6f", 100.0 * stopped_time / (elapsed - start_time));
     $display("model_time_ms = %.6f", 1e3 * elapsed);
   endtask
 
   // CHARGE
   task automatic charge();
-    real first = -1.0, second = -1.0, next_sample = 0.0;
+    real first = -1.0, second = -1.0, next_sample = 0.0, stopped = 0.0;
     int trace = 0;
     string path;
     if ($value$plusargs("trace=%s", path)) begin
@@ -103,6 +108,7 @@ module malup_run;
     end
     while (elapsed < CHARGE_LIMIT && second < 0.0) begin
       step();
+      if (freq == 0.0) stopped += period;
       if (trace != 0 && elapsed >= next_sample) begin
         $fdisplay(trace, "%.6e %.6f %.6f", elapsed, vout, vpin);
         next_sample = elapsed + TRACE_STEP;
@@ -115,6 +121,7 @@ module malup_run;
     $display("reached_1v2 = %0d", second >= 0.0);
     if (first >= 0.0) $display("t_1v0_ms = %.6f", 1e3 * first);
     if (second >= 0.0) $display("t_1v2_ms = %.6f", 1e3 * second);
+    $display("stopped_ms = %.6f", 1e3 * stopped);
     $display("vout_end = %.6f", vout);
     $display("vin_pin_end = %.6f", vpin);
     $display("model_time_ms = %.6f", 1e3 * elapsed);

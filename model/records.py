@@ -102,13 +102,13 @@ def charge_time():
             figures, failure = run_model(corner, f"+vsource={source}", "+iload=0", f"+cstore={STORE + BENCH_CAPACITANCE}",
                                          "+vout_start=0", "+mode=charge", f"+trace={trace}")
             if failure:
-                rows.append(f"| {corner} | {source:.2f} | failed: {failure} | | |")
+                rows.append(f"| {corner} | {source:.2f} | failed: {failure} | | | |")
                 continue
             curves[(corner, source)] = read_trace(trace)
             first = f"{figures['t_1v0_ms']:.1f}" if figures["reached_1v0"] else "not reached"
             second = f"{figures['t_1v2_ms']:.1f}" if figures["reached_1v2"] else "not reached"
             end = "" if figures["reached_1v2"] else f"{figures['vout_end']:.3f} V after {figures['model_time_ms']:.0f} ms"
-            rows.append(f"| {corner} | {source:.2f} | {first} | {second} | {end} |")
+            rows.append(f"| {corner} | {source:.2f} | {first} | {second} | {figures['stopped_ms']:.1f} | {end} |")
 
     figure, axes = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for (corner, source), data in sorted(curves.items()):
@@ -130,11 +130,13 @@ def charge_time():
         "(model/malup.sv) with the parameters that the model bench fitted at each corner from the schematic",
         "blocks and the extracted core. Source: model. The store and the bench's 100 pF start at 0 V",
         "with no load, and the source is the open-circuit harvester voltage behind 20 kohm. The model stops",
-        "the clock below the lowest pin that the bench characterised, so while the store is low the pin",
-        "sits there and the times are those of a clock that runs only inside its characterised range.",
+        "the clock below the lowest pin that the model bench characterised (0.25 to 0.30 V), so while the",
+        "store is low and its current pulls the pin down the clock runs in bursts at that pin. Stopped is",
+        "the time spent so, outside the model's range, and where it is large the time is a bound of a",
+        "macro that would run at a lower pin.",
         "",
-        "| Corner | Vin (V) | To 1.0 V (ms) | To 1.2 V (ms) | Not reached |",
-        "|---|---|---|---|---|",
+        "| Corner | Vin (V) | To 1.0 V (ms) | To 1.2 V (ms) | Stopped (ms) | Not reached |",
+        "|---|---|---|---|---|---|",
         *rows,
         "",
         "![vout against time](charge_time.png)",
@@ -151,12 +153,12 @@ def load_curve():
                 figures, failure = run_model(corner, f"+vsource={source}", f"+iload={load}",
                                              f"+cstore={BENCH_CAPACITANCE}", "+vout_start=0", "+mode=settle")
                 if failure:
-                    rows.append(f"| {corner} | {source:.2f} | {1e9 * load:.0f} | failed: {failure} | | | | |")
+                    rows.append(f"| {corner} | {source:.2f} | {1e9 * load:.0f} | failed: {failure} | | | | | |")
                     continue
                 curves.setdefault((corner, source), []).append((load, figures["vout"], figures["efficiency_pct"]))
                 rows.append(f"| {corner} | {source:.2f} | {1e9 * load:.0f} | {figures['vout']:.3f} | "
                             f"{figures['efficiency_pct']:.1f} | {figures['pin_nw']:.0f} | {figures['held_pct']:.0f} | "
-                            f"{figures['vout_drift_mv']:+.3f} |")
+                            f"{figures['stopped_pct']:.0f} | {figures['vout_drift_mv']:+.3f} |")
 
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), dpi=100, sharex=True)
     for (corner, source), points in sorted(curves.items()):
@@ -186,9 +188,12 @@ def load_curve():
         "window averages of vout have stopped moving (drift is the change between the last two windows of",
         "at least 5 ms, each ending where the output limit next holds). Held is the share of time with the",
         "drive held by the output limit, the skip mode; efficiency is the load's power over the pin's.",
+        "Stopped is the share of time with the pin below the lowest pin that the model bench characterised",
+        "(0.25 to 0.30 V), where the model stops the clock: such a point lies outside the model's range,",
+        "and its vout is no prediction of the macro's.",
         "",
-        "| Corner | Vin (V) | Load (nA) | Vout (V) | Efficiency (%) | Pin power (nW) | Held (%) | Drift (mV) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Corner | Vin (V) | Load (nA) | Vout (V) | Efficiency (%) | Pin power (nW) | Held (%) | Stopped (%) | Drift (mV) |",
+        "|---|---|---|---|---|---|---|---|---|",
         *rows,
         "",
         "![vout and efficiency against load](load_curve.png)",

@@ -63,7 +63,8 @@ def test_flying_capacitors_refuse_a_netlist_without_a_node():
 
 # PUMP FIT
 
-KNOWN = [1.1, 0.05, 30e3, 0.04]
+KNOWN = [1.1, 0.05, 4.5, 0.04]        # alpha, drop, log10 of the switch resistance at the lowest pin, slope
+PIN_LOW = 0.28
 FLYING = 14e-12
 
 
@@ -71,7 +72,7 @@ def pump_points(order=1):
     points = []
     for pin, freq in [(0.28, 200e3), (0.33, 230e3), (0.37, 236e3), (0.42, 224e3), (0.47, 201e3)]:
         for vout in (1.1, 1.3, 1.6):
-            iout = float(characterise.pump_current(KNOWN, pin, freq, vout, FLYING))
+            iout = float(characterise.pump_current(KNOWN, pin, freq, vout, FLYING, PIN_LOW))
             points.append({"vpin": pin, "freq": freq, "vout": vout, "iout": iout, "ipin": 5 * iout + 400e-9})
     return points[::order]
 
@@ -86,18 +87,21 @@ def test_fit_recovers_the_pump_in_either_order(order):
     found = characterise.fit(pump_points(order), held_points(), FLYING)
     assert found["alpha"] == pytest.approx(KNOWN[0], rel=1e-3)
     assert found["switch_drop"] == pytest.approx(KNOWN[1], rel=1e-2)
-    assert found["switch_resistance"] == pytest.approx(KNOWN[2], rel=1e-2)
+    assert found["switch_resistance"] == pytest.approx(10 ** KNOWN[2], rel=1e-2)
+    assert found["pin_low"] == PIN_LOW
     assert found["switch_slope"] == pytest.approx(KNOWN[3], rel=1e-2)
     assert found["quiescent"][0] == pytest.approx(400e-9, rel=1e-6)
     assert found["pump_error"] < 1e-4
 
 
 def test_pump_current_falls_as_vout_rises_and_rises_with_the_pin():
-    assert characterise.pump_current(KNOWN, 0.37, 236e3, 1.5, FLYING) > characterise.pump_current(KNOWN, 0.37, 236e3, 1.7, FLYING)
-    assert characterise.pump_current(KNOWN, 0.40, 236e3, 1.7, FLYING) > characterise.pump_current(KNOWN, 0.37, 236e3, 1.7, FLYING)
-    # the ideal pump's resistance, N / (2 f C), with no switch
-    ideal = characterise.output_resistance([1.0, 0.0, 0.0, 0.05], 0.4, 250e3, FLYING)
-    assert ideal == pytest.approx(4 / (2 * 250e3 * FLYING))
+    def current(pin, vout):
+        return characterise.pump_current(KNOWN, pin, 236e3, vout, FLYING, PIN_LOW)
+    assert current(0.37, 1.5) > current(0.37, 1.7)
+    assert current(0.40, 1.7) > current(0.37, 1.7)
+    # the ideal pump's resistance, N / (2 f C), with a switch of 1 ohm
+    ideal = characterise.output_resistance([1.0, 0.0, 0.0, 0.05], 0.4, 250e3, FLYING, PIN_LOW)
+    assert ideal == pytest.approx(4 / (2 * 250e3 * FLYING) + 4 * np.exp(-0.12 / 0.05))
 
 
 # PARAMETER FILES

@@ -1,0 +1,50 @@
+import os
+
+import pytest
+
+import datasheet
+from conftest import CASES
+
+
+ROW = {"name": "oscillator_frequency", "figure": "oscillator.freq_khz", "min": 80, "max": 500, "unit": "kHz"}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_figure_nearest_a_limit_in_either_order(order):
+    figures = [("tt", 236.0, "kHz"), ("ss_cold", 110.3, "kHz"), ("ff_hot", 452.9, "kHz")][::order]
+    (where, value, _), met = datasheet.worst(ROW, figures)
+    assert (where, value, met) == ("ss_cold", 110.3, True)
+
+
+def test_worst_is_the_figure_furthest_outside():
+    figures = [("tt", 520.0, "kHz"), ("ff_hot", 1931.4, "kHz"), ("ss_cold", 60.0, "kHz")]
+    (where, value, _), met = datasheet.worst(ROW, figures)
+    assert (where, value, met) == ("ff_hot", 1931.4, False)
+
+
+def test_limit_text_gives_both_bounds_with_the_unit():
+    assert datasheet.limit_text(ROW) == "at least 80 and at most 500 kHz"
+    assert datasheet.limit_text({"max": 2.0, "unit": "V"}) == "at most 2 V"
+
+
+def test_values_are_grouped_by_row():
+    found = datasheet.values(os.path.join(CASES, "values.csv"))
+    assert found["oscillator_frequency"][0] == ("tt iload=0 vdd=0.6", 215.5, "kHz")
+    assert len(found["oscillator_frequency"]) == 3
+
+
+def test_values_refuse_a_missing_file(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(str(tmp_path / "values.csv"))
+
+
+def test_values_refuse_a_garbled_number(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\nvout_typical,tt,one point seven,V,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.values(str(path))
+
+
+def test_a_row_with_no_figures_is_unmet():
+    lines = datasheet.spec_table([({"name": "model_agreement", "figure": "model.vout_error_mv", "max": 40}, [])])
+    assert lines[-1].endswith("| unmet |")

@@ -122,6 +122,10 @@ makes a Python venv from requirements.txt on first use.
 | `make crossings` | the crossing corners, mismatch ends and 10 ms ramp outside CI, written to doc/crossings.md |
 | `make bench-times` | the run time of every bench of the last sign-off run, written to doc/bench_times.md |
 | `make settle` | long runs outside CI that rewrite the settled-start table benches/steady_state_table.inc for the loaded convert points (about 15 to 35 CPU-minutes a point) |
+| `make model` | the real-number model model/malup.sv with its runner and its self-checking bench, built by Verilator into build/model/ |
+| `make model-check` | the model's self-checking bench, which `make test` runs first |
+| `make charge-time` | the model bench at every corner through `signoff sim`, then the model's charge time of a 100 nF store, written to doc/charge_time.md and doc/charge_time.png |
+| `make load-curve` | the same parameters, then the model's vout and efficiency against load, written to doc/load_curve.md and doc/load_curve.png |
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over
 the corners and mismatch, checks the drawn core (DRC, LVS, extraction) and judges every figure against
@@ -142,9 +146,10 @@ and it is not a sign-off.
 | cells/ | one hand-written SPICE subcircuit per leaf block, and the top malup.spice |
 | benches/ | the ngspice decks (convert, startup, restart, return, oscillator, limit, pump, settle), their Python measurement scripts, the settled-start table and its generator, and the record and crossing scripts |
 | layout/ | the klayout.db script that draws malup_core, and the generator that joins the parallel fingers of its extracted netlist |
+| model/ | the real-number SystemVerilog model, its runner and self-checking bench, the model bench that fits it (characterise.py) and the script of its records |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits, and the pending list |
-| doc/ | design review table, failure log, records (phase gap, well bias, bench times) and the core's plan view |
+| doc/ | datasheet and its template, design review table, failure log, records (phase gap, well bias, bench times, charge time, load curve, the model under the capacitor fault) and the figures |
 | tests/ | unit tests of the measurement scripts with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 
-The real-number model (model/) is not built yet. Python 3 with numpy, scipy, matplotlib and pytest
-from PyPI serves the measurement scripts and tests.
+Python 3 with numpy, scipy, matplotlib and pytest from PyPI serves the measurement scripts, the
+model bench's fit and the tests; Verilator (5.0 or later, with a C++ compiler) builds the model.
