@@ -13,7 +13,7 @@ EXTRACTED := build/magic/malup_core.spice
 JOINED := build/extracted/malup_core_joined.spice
 DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
 
-.PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle
+.PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle reverse
 
 all: test
 
@@ -91,3 +91,8 @@ crossings: $(VENV)/bin/python
 # long runs that rewrite the settled-start table benches/steady_state_table.inc
 settle: $(VENV)/bin/python layout
 	python benches/settle.py
+
+# a charged store with the harvester lost, 1 ms a case and 10 ms where the clock stops, about two
+# hours of CPU time; rewrites doc/reverse_mode.md
+reverse: $(VENV)/bin/python $(JOINED)
+	python benches/reverse.py

@@ -110,6 +110,7 @@ makes a Python venv from requirements.txt on first use.
 | `make crossings` | the crossing corners, mismatch ends and 10 ms ramp outside CI, written to doc/crossings.md |
 | `make bench-times` | the run time of every bench of the last sign-off run, written to doc/bench_times.md |
 | `make settle` | long runs outside CI that rewrite the settled-start table benches/steady_state_table.inc for the loaded convert points (about 15 to 35 CPU-minutes a point) |
+| `make reverse` | the reverse mode outside CI: a charged 100 nF store with the source stepped to 0 V or left open, written to doc/reverse_mode.md |
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over
 the corners and mismatch, checks the drawn core (DRC, LVS, extraction) and judges every figure against
@@ -128,10 +129,10 @@ and it is not a sign-off.
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per leaf block, and the top malup.spice |
-| benches/ | the ngspice decks (convert, startup, restart, return, oscillator, limit, pump, settle), their Python measurement scripts, the settled-start table and its generator, and the record and crossing scripts |
+| benches/ | the ngspice decks (convert, startup, restart, return, oscillator, limit, pump, settle, reverse), their Python measurement scripts, the settled-start table and its generator, and the record and crossing scripts |
 | layout/ | the klayout.db script that draws malup_core, and the generator that joins the parallel fingers of its extracted netlist |
 | signoff/ | the configurations of the macro and of the drawn core, the locked limits, and the pending list |
-| doc/ | design review table, failure log, records (phase gap, well bias, bench times) and the core's plan view |
+| doc/ | design review table, failure log, records (phase gap, well bias, bench times, reverse mode) and the core's plan view |
 | tests/ | unit tests of the measurement scripts with their inputs in tests/cases/, and the planted layout fault in tests/faults/ |
 
 The real-number model (model/) is not built yet. Python 3 with numpy, scipy, matplotlib and pytest

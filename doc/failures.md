@@ -453,3 +453,21 @@ and from 154.4 to 143.3 fF at 0.4 V (one-off AC runs of one device). On the conv
 from -1.34 to +1.09 mV (one-off convert runs, extracted core as Magic wrote it and joined). Not
 kept. The generator writes a multiplier m with the mean areas and perimeters instead, which gave
 1.7418 V, 63.26% and -1.34 mV at the same point.
+
+## Reverse-mode bench
+
+**A run cut into slices.** The first reverse-mode deck ran its 10 ms in slices of 0.25 ms, with
+`stop when time > t` and `resume` in the control block, so that a run could end once it held too
+many timepoints. Three to ten resumes of each run stopped with a timestep too small at node vin
+just past a slice's end (0.250005 ms, 0.500005 ms and so on, at tt, extracted core), and ngspice
+then started the transient again from zero, so each run repeated its first slices and the saved device currents held
+their operating-point values throughout (one-off reverse runs at tt, committed wells). Not kept.
+Each run is now one transient of a fixed length, chosen from a 1 ms run of the same case.
+
+**Operating point of the schematic core at the upper threshold.** With the committed wells on the
+schematic core, the store at 1.766 V and the source at 0 V or open, every step of ngspice's
+operating point (gmin and source stepping) failed at tt, and its transient operating point then
+dropped the starting voltages: vout started at 0.027 V instead of 1.766 V (one-off reverse runs,
+schematic core). The same deck converged with the extracted core and with the well selectors, and
+at ff_hot and at 1.2 V. The script refuses a run whose vout does not start at the store's level,
+so these two cases stay without figures; they only serve as a like comparison for the selectors.
