@@ -190,7 +190,7 @@ def metered_limit(text):
     return "\n".join(lines) + "\n"
 
 
-def deck(case, length):
+def deck(case, length, tripped=False):
     well, corner, level, source = case
     text, flows = metered(core(well))
     body = open(DECK).read().split("\n", 1)[1]
@@ -211,6 +211,9 @@ def deck(case, length):
         if old not in body:
             raise RuntimeError(f"{DECK}: no line {old.strip()!r}")
         body = body.replace(old, new, 1)
+    if tripped:
+        # the limit's first stage starts tripped, as the operating point of the other forms finds it
+        body = body.replace("\n.save ", "\n.ic v(xdut.xlim.fullb)=0\n.save ", 1)
     if well == "selector":
         # each well starts on the higher of its stage output and the next stage's opposite node
         body = body.replace("\n.save ", "\n.ic v(xdut.xcore.wa1)={vpin + 2 * vstep} v(xdut.xcore.wa2)={vpin + 3 * vstep}"
@@ -227,23 +230,32 @@ def deck(case, length):
 # RUNS
 
 def simulate(job):
+    """Runs a case. At the upper threshold the limit sits at its trip point, and the operating point
+    can fail there, where ngspice's transient fallback drops the starting voltages. Such a case
+    first runs for its first 2 us alone, and if the operating point failed, the run holds the
+    limit's first stage tripped during the operating point."""
     case, length = job
     run = folder(case, length)
     os.makedirs(run, exist_ok=True)
-    for stale in ("reverse.dat", "run.log", "cpu_s"):
+    for stale in ("reverse.dat", "run.log", "cpu_s", "tripped"):
         if os.path.exists(os.path.join(run, stale)):
             os.remove(os.path.join(run, stale))
-    text, cells = deck(case, length)
-    with open(os.path.join(run, "run.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(run, "cells.spice"), "w") as handle:
-        handle.write(cells)
-    with open(os.path.join(run, ".spiceinit"), "w") as handle:
-        handle.write(START_FILE.format(kit=KIT, root=ROOT))
-    with open(os.path.join(run, "run.log"), "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    cpu = usage.ru_utime + usage.ru_stime
+    cpu, tripped = 0.0, False
+    for probe in ([True, False] if case[2] == "upper" else [False]):
+        text, cells = deck(case, STEP if probe else length, tripped)
+        with open(os.path.join(run, "run.sp"), "w") as handle:
+            handle.write(text)
+        with open(os.path.join(run, "cells.spice"), "w") as handle:
+            handle.write(cells)
+        with open(os.path.join(run, ".spiceinit"), "w") as handle:
+            handle.write(START_FILE.format(kit=KIT, root=ROOT))
+        with open(os.path.join(run, "run.log"), "w") as log:
+            process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=run, stdout=log, stderr=subprocess.STDOUT)
+            _, status, usage = os.wait4(process.pid, 0)
+        cpu += usage.ru_utime + usage.ru_stime
+        if probe and "Transient op started" in open(os.path.join(run, "run.log")).read():
+            tripped = True
+            open(os.path.join(run, "tripped"), "w").close()
     with open(os.path.join(run, "cpu_s"), "w") as handle:
         handle.write(f"{cpu:.1f}\n")
     code = os.waitstatus_to_exitcode(status)
@@ -257,6 +269,7 @@ def result(case, length):
     try:
         figures = measure(run, length, OPEN if case[3] == "open" else SOURCE, store_level(case))
         figures["cpu_min"] = float(open(os.path.join(run, "cpu_s")).read()) / 60
+        figures["tripped"] = float(os.path.isfile(os.path.join(run, "tripped")))
     except (WaveformError, OSError, ValueError) as error:
         return None, f"{os.path.basename(run)}: {error}"
     return figures, None
@@ -429,10 +442,11 @@ def write_record(rows, missing):
         "form. Options and the 50 ns maximum step are the sign-off configuration's and the macro",
         "benches'.",
         "",
-        f"Every case first runs {SHORT * 1e3:g} ms. A case whose clock and plates have stopped by then runs",
-        f"again for {LENGTH * 1e3:g} ms, and a case whose clock still runs is given {RUNNING * 1e3:g} ms, because",
-        "a running clock costs about 0.5 CPU-s per microsecond. The run column gives the length",
-        f"that was run. All runs together took {total_cpu():.1f} CPU-minutes, one thread each.",
+        f"Every case first runs {SHORT * 1e3:g} ms. A case whose clock and plates have stopped by then runs again",
+        f"for {LENGTH * 1e3:g} ms, and a case whose clock still runs is given {RUNNING * 1e3:g} ms, because a running clock",
+        "costs about 13 CPU-minutes a millisecond at ff_hot. The committed wells on the schematic core",
+        f"run only the first {SHORT * 1e3:g} ms, as a like comparison for the selectors. The run column gives the",
+        f"length that was run. All runs together took {total_cpu():.1f} CPU-minutes, one thread each.",
         "",
         summary(rows),
         "",
@@ -507,6 +521,12 @@ def write_record(rows, missing):
             figures = rows.get(form)
             cells.append(f"{figures['istore_last_na']:.2f} ({figures['run_ms']:g} ms)" if figures else "-")
         lines.append(f"| {case[1]} | {store_level(case):.3f} | {'0 V' if case[3] == 'zero' else 'open'} | " + " | ".join(cells) + " |")
+    tripped = [name(case) for case, row in measured(rows) if row["tripped"]]
+    if tripped:
+        lines += ["", f"The operating point of {', '.join(tripped)} failed at first, and ngspice's transient fallback "
+                  "dropped the starting voltages, so the script ran them again with the limit's first stage "
+                  "output (fullb) held at 0 V during the operating point, where the other forms' operating "
+                  "points put it at this level (7 mV at tt, 20 mV at ff_hot)."]
     pseudo = [name(case) for case in cases() if case in rows and rows[case]["transient_op"]]
     if pseudo:
         lines += ["", f"The operating point of {', '.join(pseudo)} failed, and ngspice went on from its transient "

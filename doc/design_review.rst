@@ -127,8 +127,25 @@ not yet built says so.
      - With the harvester lost the pump runs backwards from a charged store.
      - minor
      - The reverse mode is stated in the datasheet from a measurement.
-     - 100 nF at 3.0 V and 1.45 V, source stepped to 0 V and to open, 10
-       ms, outside CI; not run yet.
+     - ``make reverse`` writes doc/reverse_mode.md (one-off runs outside CI,
+       extracted core with the committed wells, schematic core with the
+       committed wells and with the well selectors). The output limit now
+       bounds the store, so 100 nF starts at its upper threshold (1.766 V at
+       tt, 1.885 V at ff_hot) or at 1.2 V, with the source stepped from
+       0.40 V to 0 V or left open. On the extracted core the clock stops
+       within 1.4 ms in every case but one, and over the last millisecond of
+       10 ms the store loses 0.57 to 0.90 nA at tt (0.54 nA into the limit's
+       detector at 1.766 V, 0.36 to 0.49 nA down the stage-4 switches) and
+       20 to 22 nA at ff_hot, nearly all down the stage-4 switches. At
+       ff_hot, 1.2 V, pin open the pump runs backwards and keeps the clock at
+       544 kHz with vin at 0.226 V, draining 374 nA (first 1 ms only, 13
+       CPU-minutes a millisecond). The source at 0 V stops the clock within
+       a few microseconds. The well selectors cut the store current by 2 to
+       7% at tt (last millisecond of 10 ms, against the extracted core) and
+       by 6 to 10% at ff_hot where the clock stops (first millisecond,
+       against the same schematic core), and by 1% where it runs, because
+       the store's path starts at stage 4, whose wells sit on vout in both
+       forms. The cell keeps the committed tie.
 
 Review of the first cut
 -----------------------

@@ -112,3 +112,13 @@ def test_reverse_limit_meter():
     assert "vmlimit vout limit_vout 0\n.ends" in text
     with pytest.raises(RuntimeError):
         reverse.metered_limit(".subckt malup_lim vin vout\n.ends\n")
+
+
+def test_reverse_summary_picks_the_largest_store_current(write_run):
+    figures = reverse.measure(reverse_run(write_run), LENGTH)
+    first, second = ("committed", "tt", "upper", "zero"), ("selector", "tt", "floor", "open")
+    for low, high in ((first, second), (second, first)):
+        rows = {low: dict(figures, istore_last_na=5.0), high: dict(figures, istore_last_na=9.0)}
+        text = reverse.summary(rows)
+        assert "At tt the store loses at most 9.00 nA" in text
+        assert reverse.WELL_NAMES[high[0]] in text

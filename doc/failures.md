@@ -464,10 +464,13 @@ then started the transient again from zero, so each run repeated its first slice
 their operating-point values throughout (one-off reverse runs at tt, committed wells). Not kept.
 Each run is now one transient of a fixed length, chosen from a 1 ms run of the same case.
 
-**Operating point of the schematic core at the upper threshold.** With the committed wells on the
-schematic core, the store at 1.766 V and the source at 0 V or open, every step of ngspice's
-operating point (gmin and source stepping) failed at tt, and its transient operating point then
-dropped the starting voltages: vout started at 0.027 V instead of 1.766 V (one-off reverse runs,
-schematic core). The same deck converged with the extracted core and with the well selectors, and
-at ff_hot and at 1.2 V. The script refuses a run whose vout does not start at the store's level,
-so these two cases stay without figures; they only serve as a like comparison for the selectors.
+**Operating point at the upper threshold.** With the committed wells on the schematic core, the
+store at 1.766 V and the source at 0 V or open, every step of ngspice's operating point (gmin and
+source stepping) failed at tt, and its transient operating point then dropped the starting
+voltages: vout started at 0.027 V instead of 1.766 V (one-off reverse runs, schematic core). The
+10 ms runs of the well selectors at tt failed the same way, although their 1 ms runs had
+converged. At that level the limit sits at its trip point, and the operating points that did
+converge (extracted core, well selectors, ff_hot) put its first stage output fullb at 7 to 20 mV.
+The script refuses a run whose vout does not start at the store's level, and it now runs the first
+2 us of each case at the upper threshold alone; where the operating point fails there, the run
+holds fullb at 0 V during the operating point, which then converges. Kept.
