@@ -18,7 +18,7 @@ MODEL_BENCH := build/model/malup_bench
 MODEL_SOURCES := model/malup_pkg.sv model/malup.sv
 VERILATE := verilator --binary --timing -j 1 -Wall -Wno-DECLFILENAME
 
-.PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle
+.PHONY: all demo sim test unit signoff layout joined core-picture phase-gap bench-times well-bias crossings settle reverse
 .PHONY: model model-check charge-time load-curve
 
 all: test
@@ -122,3 +122,8 @@ crossings: $(VENV)/bin/python
 # long runs that rewrite the settled-start table benches/steady_state_table.inc
 settle: $(VENV)/bin/python layout
 	python benches/settle.py
+
+# a charged store with the harvester lost, 1 ms a case and 10 ms where the clock stops, about two
+# hours of CPU time; rewrites doc/reverse_mode.md
+reverse: $(VENV)/bin/python $(JOINED)
+	python benches/reverse.py

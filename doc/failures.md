@@ -507,3 +507,24 @@ it. At tt, 0.35 V the limit tripped at 1.660 V, released at 1.671 V and tripped 
 the settling ramp (one-off limit run, schematic). Putting the lower diode in the vout well lifted
 the threshold to 1.793 V and ended the chatter, but that cell failed at ff_hot as above. The
 three attempts at the limit's own current are recorded in its row.
+
+## Reverse-mode bench
+
+**A run cut into slices.** The first reverse-mode deck ran its 10 ms in slices of 0.25 ms, with
+`stop when time > t` and `resume` in the control block, so that a run could end once it held too
+many timepoints. Three to ten resumes of each run stopped with a timestep too small at node vin
+just past a slice's end (0.250005 ms, 0.500005 ms and so on, at tt, extracted core), and ngspice
+then started the transient again from zero, so each run repeated its first slices and the saved device currents held
+their operating-point values throughout (one-off reverse runs at tt, committed wells). Not kept.
+Each run is now one transient of a fixed length, chosen from a 1 ms run of the same case.
+
+**Operating point at the upper threshold.** With the committed wells on the schematic core, the
+store at 1.766 V and the source at 0 V or open, every step of ngspice's operating point (gmin and
+source stepping) failed at tt, and its transient operating point then dropped the starting
+voltages: vout started at 0.027 V instead of 1.766 V (one-off reverse runs, schematic core). The
+10 ms runs of the well selectors at tt failed the same way, although their 1 ms runs had
+converged. At that level the limit sits at its trip point, and the operating points that did
+converge (extracted core, well selectors, ff_hot) put its first stage output fullb at 7 to 20 mV.
+The script refuses a run whose vout does not start at the store's level, and it now runs the first
+2 us of each case at the upper threshold alone; where the operating point fails there, the run
+holds fullb at 0 V during the operating point, which then converges. Kept.
