@@ -23,12 +23,12 @@ JOINED = os.path.join(ROOT, "build", "extracted", "malup_core_joined.spice")
 LEAVES = ["malup_ref", "malup_osc", "malup_lim", "malup_drv"]
 
 CORES = int(os.environ.get("REVERSE_CORES", "3"))
-# Every case first runs SHORT. A case whose clock has stopped by then runs LENGTH again from the
-# start, and one whose clock still runs goes on to RUNNING, which is SHORT unless set: a running
-# clock costs about 0.5 CPU-s per us of the whole macro, 80 CPU-minutes for 10 ms.
+# Every case first runs SHORT, then LENGTH again from the start, and a case whose clock still runs
+# after SHORT goes on to RUNNING, which is LENGTH unless set: a running clock costs about
+# 13 CPU-minutes a millisecond at ff_hot, so such a case takes over two CPU-hours for 10 ms.
 SHORT = float(os.environ.get("REVERSE_SHORT", "1e-3"))
 LENGTH = float(os.environ.get("REVERSE_LENGTH", "10e-3"))
-RUNNING = float(os.environ.get("REVERSE_RUNNING", str(SHORT)))
+RUNNING = float(os.environ.get("REVERSE_RUNNING", str(LENGTH)))
 QUIET = 0.25e-3         # s without a clock or plate edge at the end of a run that counts as stopped
 
 STORE = 100e-9          # F
@@ -44,8 +44,8 @@ FLOOR = 1.2
 CORNERS = ["tt", "ff_hot"]
 # committed wells on the extracted core, the same on the schematic core, and the well selectors
 WELLS = ["committed", "schematic", "selector"]
-# the committed wells on the schematic core only run SHORT, as a like comparison for the selectors
-LONG_WELLS = ("committed", "selector")
+# every well form runs the whole length
+LONG_WELLS = ("committed", "schematic", "selector")
 WELL_NAMES = {"committed": "committed, extracted", "schematic": "committed, schematic", "selector": "selectors, schematic"}
 SOURCES = ["zero", "open"]
 
@@ -361,7 +361,7 @@ def main(arguments):
         length = LENGTH if stopped(figures) else RUNNING
         return length if length > SHORT else None
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(CORES, 3)) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
         # a short run that gives figures is kept, and its long run follows it in the queue
         jobs = [(case, SHORT) for case in chosen if result(case, SHORT)[0] is None]
         jobs += [(case, longer(case)) for case in chosen if (case, SHORT) not in jobs and longer(case)]
@@ -443,10 +443,11 @@ def write_record(rows, missing):
         "benches'.",
         "",
         f"Every case first runs {SHORT * 1e3:g} ms. A case whose clock and plates have stopped by then runs again",
-        f"for {LENGTH * 1e3:g} ms, and a case whose clock still runs is given {RUNNING * 1e3:g} ms, because a running clock",
-        "costs about 13 CPU-minutes a millisecond at ff_hot. The committed wells on the schematic core",
-        f"run only the first {SHORT * 1e3:g} ms, as a like comparison for the selectors. The run column gives the",
-        f"length that was run. All runs together took {total_cpu():.1f} CPU-minutes, one thread each.",
+        f"for {LENGTH * 1e3:g} ms, and a case whose clock still runs for {RUNNING * 1e3:g} ms (a running clock costs about",
+        "13 CPU-minutes a millisecond at ff_hot). Every well form runs the same lengths" +
+        ("" if set(LONG_WELLS) == set(WELLS) else
+         f", except {', '.join(WELL_NAMES[well] for well in WELLS if well not in LONG_WELLS)}, which runs {SHORT * 1e3:g} ms only") +
+        f". The run column gives the length that was run. All runs together took {total_cpu():.1f} CPU-minutes, one thread each.",
         "",
         summary(rows),
         "",
