@@ -15,10 +15,8 @@ form. Options and the 50 ns maximum step are the sign-off configuration's and th
 benches'.
 
 Every case first runs 1 ms. A case whose clock and plates have stopped by then runs again
-for 10 ms, and a case whose clock still runs is given 1 ms, because a running clock
-costs about 13 CPU-minutes a millisecond at ff_hot. The committed wells on the schematic core
-run only the first 1 ms, as a like comparison for the selectors. The run column gives the
-length that was run. All runs together took 163.9 CPU-minutes, one thread each.
+for 10 ms, and a case whose clock still runs for 1 ms (a running clock costs about
+13 CPU-minutes a millisecond at ff_hot). Every well form runs the same lengths. The run column gives the length that was run. All runs together took 463.4 CPU-minutes, one thread each.
 
 At tt the store loses at most 41.21 nA over the last millisecond of a run (committed, schematic, 1.200 V, source open). At ff_hot the store loses at most 373.54 nA over the last millisecond of a run (committed, extracted, 1.200 V, source open). The clock or the plates still ran at the end of schematic_tt_floor_open, committed_ff_hot_floor_open, schematic_ff_hot_floor_open, selector_ff_hot_floor_open.
 
@@ -30,30 +28,30 @@ above 20 mV. Held is the share of the run with the limit's full output above hal
 
 | Corner | Well | Store (V) | Source | Run (ms) | Vout drop (mV) | Store current, whole (nA) | Store current, last ms (nA) | Vin at end (V) | Clock periods | Clock, last ms (kHz) | Plate periods | Last clock edge (ms) | Held (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | committed, extracted | 1.766 | 0 V | 10.00 | 0.14 | 1.42 | 0.90 | 0.000 | 0 | 0.0 | 1 | 0.003 | 0.1 | 6.3 |
-| tt | committed, extracted | 1.766 | open | 10.00 | 0.16 | 1.58 | 0.89 | 0.008 | 56 | 0.0 | 0 | 1.348 | 4.7 | 6.5 |
-| tt | committed, extracted | 1.200 | 0 V | 10.00 | 0.08 | 0.83 | 0.58 | 0.000 | 0 | 0.0 | 0 | 0.003 | 0.0 | 6.0 |
-| tt | committed, extracted | 1.200 | open | 10.00 | 0.18 | 1.76 | 0.57 | 0.007 | 34 | 0.0 | 28 | 1.036 | 0.0 | 6.6 |
-| tt | committed, schematic | 1.766 | 0 V | 1.00 | 0.06 | 6.01 | 6.01 | 0.000 | 0 | 0.0 | 1 | 0.003 | 0.5 | 1.5 |
-| tt | committed, schematic | 1.766 | open | 1.00 | 0.07 | 7.35 | 7.35 | 0.035 | 56 | 107.2 | 0 | 0.526 | 47.1 | 2.0 |
-| tt | committed, schematic | 1.200 | 0 V | 1.00 | 0.03 | 3.21 | 3.21 | 0.000 | 0 | 0.0 | 0 | 0.003 | 0.0 | 0.8 |
-| tt | committed, schematic | 1.200 | open | 1.00 | 0.41 | 41.21 | 41.21 | 0.222 | 125 | 126.2 | 126 | 0.993 | 0.0 | 3.4 |
-| tt | selectors, schematic | 1.766 | 0 V | 10.00 | 0.14 | 1.39 | 0.86 | 0.000 | 0 | 0.0 | 1 | 0.003 | 0.1 | 7.5 |
-| tt | selectors, schematic | 1.766 | open | 10.00 | 0.15 | 1.54 | 0.87 | 0.007 | 55 | 0.0 | 0 | 1.284 | 4.6 | 7.7 |
-| tt | selectors, schematic | 1.200 | 0 V | 10.00 | 0.08 | 0.83 | 0.54 | 0.000 | 0 | 0.0 | 0 | 0.003 | 0.0 | 6.9 |
-| tt | selectors, schematic | 1.200 | open | 10.00 | 0.24 | 2.45 | 0.54 | 0.006 | 61 | 0.0 | 56 | 1.252 | 0.0 | 7.8 |
-| ff_hot | committed, extracted | 1.885 | 0 V | 10.00 | 2.11 | 21.11 | 22.21 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 6.6 |
-| ff_hot | committed, extracted | 1.885 | open | 10.00 | 2.07 | 20.73 | 21.81 | 0.008 | 38 | 0.0 | 1 | 0.108 | 0.5 | 6.9 |
-| ff_hot | committed, extracted | 1.200 | 0 V | 10.00 | 1.99 | 19.90 | 20.22 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 6.7 |
-| ff_hot | committed, extracted | 1.200 | open | 1.00 | 3.74 | 373.54 | 373.54 | 0.226 | 542 | 543.5 | 543 | 0.999 | 0.0 | 13.2 |
-| ff_hot | committed, schematic | 1.885 | 0 V | 1.00 | 0.20 | 19.92 | 19.92 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.2 | 0.9 |
-| ff_hot | committed, schematic | 1.885 | open | 1.00 | 0.20 | 20.18 | 20.18 | 0.008 | 38 | 359.5 | 1 | 0.107 | 5.0 | 1.3 |
-| ff_hot | committed, schematic | 1.200 | 0 V | 1.00 | 0.18 | 18.44 | 18.44 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 0.7 |
-| ff_hot | committed, schematic | 1.200 | open | 1.00 | 3.43 | 342.67 | 342.67 | 0.227 | 544 | 545.1 | 545 | 0.999 | 0.0 | 13.6 |
-| ff_hot | selectors, schematic | 1.885 | 0 V | 10.00 | 1.66 | 16.62 | 17.47 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 7.4 |
-| ff_hot | selectors, schematic | 1.885 | open | 10.00 | 1.63 | 16.34 | 17.16 | 0.006 | 37 | 0.0 | 1 | 0.105 | 0.5 | 7.8 |
-| ff_hot | selectors, schematic | 1.200 | 0 V | 10.00 | 1.60 | 16.03 | 16.07 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 7.0 |
-| ff_hot | selectors, schematic | 1.200 | open | 1.00 | 3.38 | 338.36 | 338.36 | 0.225 | 542 | 543.8 | 543 | 0.998 | 0.0 | 14.0 |
+| tt | committed, extracted | 1.766 | 0 V | 10.00 | 0.14 | 1.42 | 0.90 | 0.000 | 0 | 0.0 | 1 | 0.003 | 0.1 | 14.4 |
+| tt | committed, extracted | 1.766 | open | 10.00 | 0.16 | 1.58 | 0.89 | 0.008 | 56 | 0.0 | 0 | 1.348 | 4.7 | 14.9 |
+| tt | committed, extracted | 1.200 | 0 V | 10.00 | 0.08 | 0.83 | 0.58 | 0.000 | 0 | 0.0 | 0 | 0.003 | 0.0 | 14.0 |
+| tt | committed, extracted | 1.200 | open | 10.00 | 0.18 | 1.76 | 0.57 | 0.007 | 34 | 0.0 | 28 | 1.036 | 0.0 | 15.3 |
+| tt | committed, schematic | 1.766 | 0 V | 10.00 | 0.14 | 1.42 | 0.91 | 0.000 | 0 | 0.0 | 1 | 0.003 | 0.1 | 12.3 |
+| tt | committed, schematic | 1.766 | open | 10.00 | 0.16 | 1.56 | 0.92 | 0.008 | 57 | 0.0 | 0 | 1.334 | 4.7 | 13.1 |
+| tt | committed, schematic | 1.200 | 0 V | 10.00 | 0.08 | 0.84 | 0.59 | 0.000 | 0 | 0.0 | 0 | 0.003 | 0.0 | 11.9 |
+| tt | committed, schematic | 1.200 | open | 1.00 | 0.41 | 41.21 | 41.21 | 0.222 | 125 | 126.2 | 126 | 0.993 | 0.0 | 7.6 |
+| tt | selectors, schematic | 1.766 | 0 V | 10.00 | 0.14 | 1.39 | 0.86 | 0.000 | 0 | 0.0 | 1 | 0.003 | 0.1 | 13.5 |
+| tt | selectors, schematic | 1.766 | open | 10.00 | 0.15 | 1.54 | 0.87 | 0.007 | 55 | 0.0 | 0 | 1.284 | 4.6 | 19.0 |
+| tt | selectors, schematic | 1.200 | 0 V | 10.00 | 0.08 | 0.83 | 0.54 | 0.000 | 0 | 0.0 | 0 | 0.003 | 0.0 | 16.7 |
+| tt | selectors, schematic | 1.200 | open | 10.00 | 0.24 | 2.45 | 0.54 | 0.006 | 61 | 0.0 | 56 | 1.252 | 0.0 | 19.7 |
+| ff_hot | committed, extracted | 1.885 | 0 V | 10.00 | 2.11 | 21.11 | 22.21 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 16.2 |
+| ff_hot | committed, extracted | 1.885 | open | 10.00 | 2.07 | 20.73 | 21.81 | 0.008 | 38 | 0.0 | 1 | 0.108 | 0.5 | 14.2 |
+| ff_hot | committed, extracted | 1.200 | 0 V | 10.00 | 1.99 | 19.90 | 20.22 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 13.2 |
+| ff_hot | committed, extracted | 1.200 | open | 1.00 | 3.74 | 373.54 | 373.54 | 0.226 | 542 | 543.5 | 543 | 0.999 | 0.0 | 35.5 |
+| ff_hot | committed, schematic | 1.885 | 0 V | 10.00 | 2.12 | 21.16 | 22.24 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 13.4 |
+| ff_hot | committed, schematic | 1.885 | open | 10.00 | 2.08 | 20.78 | 21.84 | 0.008 | 38 | 0.0 | 1 | 0.107 | 0.5 | 14.6 |
+| ff_hot | committed, schematic | 1.200 | 0 V | 10.00 | 1.99 | 19.92 | 20.24 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 15.1 |
+| ff_hot | committed, schematic | 1.200 | open | 1.00 | 3.43 | 342.67 | 342.67 | 0.227 | 544 | 545.1 | 545 | 0.999 | 0.0 | 36.1 |
+| ff_hot | selectors, schematic | 1.885 | 0 V | 10.00 | 1.66 | 16.62 | 17.47 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 16.0 |
+| ff_hot | selectors, schematic | 1.885 | open | 10.00 | 1.63 | 16.34 | 17.16 | 0.006 | 37 | 0.0 | 1 | 0.105 | 0.5 | 16.4 |
+| ff_hot | selectors, schematic | 1.200 | 0 V | 10.00 | 1.60 | 16.03 | 16.07 | 0.000 | 1 | 0.0 | 1 | 0.004 | 0.0 | 14.4 |
+| ff_hot | selectors, schematic | 1.200 | open | 1.00 | 3.38 | 338.36 | 338.36 | 0.225 | 542 | 543.8 | 543 | 0.998 | 0.0 | 37.9 |
 
 ## Where the current flows
 
@@ -74,9 +72,9 @@ into vss, negative where a node below vss forward-biases its junction.
 | tt | committed, extracted | 1.766 | open | 0.59 / 0.54 | 0.99 / 0.36 | 0.00 / 0.00 | 1.58 / 0.89 | 1.34 / 0.76 | 0.00 / 0.00 | 0.62 / 0.21 | 0.72 / 0.55 | -0.21 / -0.00 |
 | tt | committed, extracted | 1.200 | 0 V | 0.10 / 0.09 | 0.74 / 0.49 | 0.00 / 0.00 | 0.83 / 0.58 | 0.95 / 0.70 | 2.94 / 0.70 | 0.37 / 0.00 | -2.35 / -0.00 | -0.22 / -0.00 |
 | tt | committed, extracted | 1.200 | open | 0.11 / 0.09 | 1.64 / 0.48 | 0.00 / 0.00 | 1.75 / 0.57 | 1.88 / 0.67 | 0.00 / 0.00 | 1.24 / 0.18 | 0.65 / 0.48 | -0.21 / -0.00 |
-| tt | committed, schematic | 1.766 | 0 V | 0.59 / 0.59 | 5.42 / 5.42 | 0.00 / 0.00 | 6.00 / 6.00 | 5.37 / 5.37 | 27.14 / 27.14 | 0.95 / 0.95 | -22.72 / -22.72 | -2.20 / -2.20 |
-| tt | committed, schematic | 1.766 | open | 1.11 / 1.11 | 6.24 / 6.24 | 0.00 / 0.00 | 7.35 / 7.35 | 6.35 / 6.35 | 0.00 / 0.00 | 3.66 / 3.66 | 2.69 / 2.69 | -1.88 / -1.88 |
-| tt | committed, schematic | 1.200 | 0 V | 0.13 / 0.13 | 3.07 / 3.07 | 0.00 / 0.00 | 3.20 / 3.20 | 3.12 / 3.12 | 22.56 / 22.56 | 3.57 / 3.57 | -23.02 / -23.02 | -2.20 / -2.20 |
+| tt | committed, schematic | 1.766 | 0 V | 0.54 / 0.54 | 0.88 / 0.37 | 0.00 / 0.00 | 1.42 / 0.91 | 1.27 / 0.78 | 3.46 / 0.78 | 0.10 / 0.00 | -2.29 / -0.00 | -0.22 / -0.00 |
+| tt | committed, schematic | 1.766 | open | 0.60 / 0.54 | 0.96 / 0.38 | 0.00 / 0.00 | 1.56 / 0.92 | 1.38 / 0.76 | 0.00 / 0.00 | 0.60 / 0.21 | 0.78 / 0.55 | -0.21 / -0.00 |
+| tt | committed, schematic | 1.200 | 0 V | 0.10 / 0.09 | 0.74 / 0.49 | 0.00 / 0.00 | 0.84 / 0.59 | 0.96 / 0.70 | 2.92 / 0.70 | 0.36 / 0.00 | -2.32 / -0.00 | -0.22 / -0.00 |
 | tt | committed, schematic | 1.200 | open | 0.29 / 0.29 | 40.63 / 40.63 | -0.00 / -0.00 | 40.91 / 40.91 | 40.28 / 40.28 | 0.00 / 0.00 | -28.96 / -28.96 | 69.25 / 69.25 | -0.53 / -0.53 |
 | tt | selectors, schematic | 1.766 | 0 V | 0.54 / 0.54 | 0.85 / 0.33 | 0.00 / 0.00 | 1.39 / 0.86 | 1.13 / 0.64 | 3.37 / 0.64 | 0.05 / 0.00 | -2.29 / -0.00 | -0.22 / -0.00 |
 | tt | selectors, schematic | 1.766 | open | 0.59 / 0.54 | 0.94 / 0.33 | 0.00 / 0.00 | 1.54 / 0.87 | 1.18 / 0.63 | 0.00 / 0.00 | 0.57 / 0.17 | 0.61 / 0.45 | -0.21 / -0.00 |
@@ -86,9 +84,9 @@ into vss, negative where a node below vss forward-biases its junction.
 | ff_hot | committed, extracted | 1.885 | open | 2.20 / 2.17 | 18.50 / 19.60 | 0.04 / 0.04 | 20.73 / 21.81 | 20.38 / 19.64 | 0.00 / 0.00 | 7.73 / 7.03 | 12.66 / 12.61 | -0.18 / 0.01 |
 | ff_hot | committed, extracted | 1.200 | 0 V | 0.61 / 0.61 | 19.27 / 19.59 | 0.02 / 0.02 | 19.90 / 20.22 | 19.71 / 19.61 | 20.01 / 18.69 | 1.74 / 0.34 | -2.03 / 0.59 | -0.18 / 0.00 |
 | ff_hot | committed, extracted | 1.200 | open | 1.05 / 1.05 | 371.72 / 371.72 | -0.01 / -0.01 | 372.76 / 372.76 | 371.40 / 371.40 | 0.00 / 0.00 | -80.06 / -80.06 | 451.46 / 451.46 | -0.48 / -0.48 |
-| ff_hot | committed, schematic | 1.885 | 0 V | 2.18 / 2.18 | 17.67 / 17.67 | 0.03 / 0.03 | 19.89 / 19.89 | 27.38 / 27.38 | 48.68 / 48.68 | 3.51 / 3.51 | -24.82 / -24.82 | -1.89 / -1.89 |
-| ff_hot | committed, schematic | 1.885 | open | 2.41 / 2.41 | 17.72 / 17.72 | 0.03 / 0.03 | 20.16 / 20.16 | 26.16 / 26.16 | 0.00 / 0.00 | 13.35 / 13.35 | 12.81 / 12.81 | -1.82 / -1.82 |
-| ff_hot | committed, schematic | 1.200 | 0 V | 0.64 / 0.64 | 17.78 / 17.78 | 0.02 / 0.02 | 18.43 / 18.43 | 20.49 / 20.49 | 31.75 / 31.75 | 14.01 / 14.01 | -25.28 / -25.28 | -1.88 / -1.88 |
+| ff_hot | committed, schematic | 1.885 | 0 V | 2.15 / 2.15 | 18.96 / 20.05 | 0.04 / 0.04 | 21.15 / 22.24 | 20.90 / 20.09 | 22.17 / 19.15 | 0.67 / 0.34 | -1.94 / 0.60 | -0.19 / 0.01 |
+| ff_hot | committed, schematic | 1.885 | open | 2.20 / 2.17 | 18.54 / 19.62 | 0.04 / 0.04 | 20.77 / 21.84 | 20.41 / 19.67 | 0.00 / 0.00 | 7.71 / 7.04 | 12.70 / 12.63 | -0.18 / 0.01 |
+| ff_hot | committed, schematic | 1.200 | 0 V | 0.61 / 0.61 | 19.29 / 19.61 | 0.02 / 0.02 | 19.92 / 20.24 | 19.73 / 19.63 | 20.02 / 18.71 | 1.71 / 0.34 | -2.00 / 0.59 | -0.18 / 0.00 |
 | ff_hot | committed, schematic | 1.200 | open | 1.05 / 1.05 | 341.22 / 341.22 | -0.01 / -0.01 | 342.26 / 342.26 | 340.59 / 340.59 | 0.00 / 0.00 | -109.99 / -109.99 | 450.58 / 450.58 | -0.49 / -0.49 |
 | ff_hot | selectors, schematic | 1.885 | 0 V | 2.16 / 2.15 | 14.43 / 15.29 | 0.03 / 0.04 | 16.62 / 17.47 | 16.05 / 15.33 | 17.55 / 14.61 | 0.59 / 0.26 | -2.09 / 0.46 | -0.19 / 0.01 |
 | ff_hot | selectors, schematic | 1.885 | open | 2.19 / 2.17 | 14.11 / 14.96 | 0.03 / 0.03 | 16.34 / 17.16 | 15.66 / 15.00 | 0.00 / 0.00 | 6.05 / 5.39 | 9.61 / 9.61 | -0.18 / 0.01 |
