@@ -46,7 +46,8 @@ xlim limin limout ibias full 0 malup_lim
 cfull full 0 5f
 
 .save v(vin) v(vout) v(full) v(ibias) i(vmeterin) i(vmeterout)
-+ v(xlim.stack1) v(xlim.stack2) v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.hyst2)
++ v(xlim.upper1) v(xlim.upper2) v(xlim.upper3) v(xlim.stack1) v(xlim.lower1) v(xlim.lower2) v(xlim.lower3)
++ v(xlim.stack2) v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.hyst2)
 + v(xlim.hyst3) v(xlim.hyst4) v(xlim.pbias) v(xlim.bias1) v(xlim.bias2) v(xlim.bias3) v(xlim.bias4) v(xlim.bias5)
 + v(xlim.bias6) v(xlim.bias7) v(xlim.bias8) v(xlim.bias9) v(xlim.bias10) v(xlim.bias11) v(xlim.bias12)
 + v(xlim.bias13) v(xlim.bias14) v(xlim.bias15) v(xlim.fullb) v(xlim.first1) v(xlim.first2) v(xlim.outtop) v(xlim.schmitt)
@@ -58,6 +59,6 @@ let ivin = i(vmeterin)
 let ivout = i(vmeterout)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.dat vin vout full ibias ivin ivout xlim.stack1 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.bias8 xlim.bias9 xlim.bias10 xlim.bias11 xlim.bias12 xlim.bias13 xlim.bias14 xlim.bias15 xlim.fullb xlim.first1 xlim.first2 xlim.outtop xlim.schmitt
+wrdata limit.dat vin vout full ibias ivin ivout xlim.upper1 xlim.upper2 xlim.upper3 xlim.stack1 xlim.lower1 xlim.lower2 xlim.lower3 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.bias8 xlim.bias9 xlim.bias10 xlim.bias11 xlim.bias12 xlim.bias13 xlim.bias14 xlim.bias15 xlim.fullb xlim.first1 xlim.first2 xlim.outtop xlim.schmitt
 .endc
 .end

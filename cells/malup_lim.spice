@@ -3,8 +3,24 @@
 * DETECTOR STACK
 * Long narrow diodes at a third of Iref sit near their zero-temperature-coefficient bias, where
 * the PTAT reference current offsets much of the process spread.
-xpstack1 vout stack1 stack1 vout sg13_lv_pmos w=0.15u l=400u      ; W/L 1/2700 sets the upper threshold near 1.77 V at tt and 1.92 V at ff, 70 C
-xpstack2 stack1 stack2 stack2 stack1 sg13_lv_pmos w=0.15u l=400u  ; matches xpstack1
+* Each diode is four devices in series on one gate and one well. The kit draws a 4 nm width
+* error per device whatever its length, 2.7% of 0.15 um, which moved the threshold at ff, 70 C by
+* 7.4 mV per sigma for each single 400 um diode, and four independent segments average it.
+* The layout must draw each segment on its own active strip.
+
+* upper diode
+xpupper1 vout stack1 upper1 vout sg13_lv_pmos w=0.15u l=105u     ; 105 um, since 100 um segments sit 20 mV below the single diode at tt; 1.762 V at tt, 1.872 V at ff, 70 C, both at 0.40 V
+xpupper2 upper1 stack1 upper2 vout sg13_lv_pmos w=0.15u l=105u   ; segment
+xpupper3 upper2 stack1 upper3 vout sg13_lv_pmos w=0.15u l=105u   ; segment
+xpupper4 upper3 stack1 stack1 vout sg13_lv_pmos w=0.15u l=105u   ; segment
+
+* lower diode
+xplower1 stack1 stack2 lower1 stack1 sg13_lv_pmos w=0.15u l=105u ; matches the upper diode
+xplower2 lower1 stack2 lower2 stack1 sg13_lv_pmos w=0.15u l=105u ; segment
+xplower3 lower2 stack2 lower3 stack1 sg13_lv_pmos w=0.15u l=105u ; segment
+xplower4 lower3 stack2 stack2 stack1 sg13_lv_pmos w=0.15u l=105u ; segment
+
+* sense
 xpsense sense vss stack2 stack2 sg13_lv_pmos w=0.15u l=20u        ; short, else its channel charge holds sense up for tens of us once it leaves saturation
 
 * SINK

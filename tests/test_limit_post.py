@@ -68,7 +68,7 @@ def test_limit_known_answer(write_run):
     assert figures["full_high_pct"] == pytest.approx(100.0, abs=1e-6)
     assert figures["full_low_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["startup_full_pct"] == pytest.approx(0.0, abs=1e-6)
-    # xpstack1 holds the whole of vout across its gate oxide and channel while its inner nets are 0 V
+    # xpupper1 holds the whole of vout across its gate oxide and channel while its inner nets are 0 V
     assert figures["gate_stress_v"] == pytest.approx(limit_post.TOP, abs=1e-6)
     assert figures["drain_stress_v"] == pytest.approx(limit_post.TOP, abs=1e-6)
 

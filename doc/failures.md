@@ -528,3 +528,34 @@ converge (extracted core, well selectors, ff_hot) put its first stage output ful
 The script refuses a run whose vout does not start at the store's level, and it now runs the first
 2 us of each case at the upper threshold alone; where the operating point fails there, the run
 holds fullb at 0 V during the operating point, which then converges. Kept.
+
+## Output limit threshold under mismatch
+
+**Upper threshold at 1.956 V in one sample.** At ff_hot, 0.60 V sample 7 of ten read 1.9557 V
+against the 1.95 V of limit_upper, with the nominal point at 1.9106 V (one-off limit run, schematic,
+10 samples). No row judges mismatch at 0.60 V. To find the cause we moved one device at a time at
+ff_hot, 0.60 V, its threshold voltage by its kit sigma or its width by 4 nm, and read the upper
+threshold on a shortened limit deck that ramps vout from 1.60 or 1.70 V to 2.00 V and back at 0.25
+mV/us (one-off runs, schematic). Each stack diode's width moved it by 7.4 mV. The current level came
+next, 7.4 mV for the bench's stand-in for the oscillator's bias diode, 6.5 mV for the reference's
+diode and 3.8 mV for its unit NMOS. The sink units gave 1.3 to 2.3 mV each, the output pull-down 2.6
+mV and the sense device 2.0 mV, while every device of the first stage, its pull-downs and its
+pull-ups included, gave under 1 mV. These add to 16.1 mV in quadrature, against a sigma of 20 mV
+over the ten samples. Weighing sample 7's own draws by these figures predicts 1.952 V, and 39.7 mV
+of its excess comes from the two diodes, drawn 3.2 and 2.2 sigma narrow. The kit draws a 4 nm width
+error per device whatever its length, 2.7% of a 0.15 um diode, and the diodes run well above
+weak inversion, where the threshold follows their strength closely.
+
+**Wider stack diodes.** 0.2 by 540 um diodes, the same W/L, cut the spread to 13 mV, but their area
+couples vout's slope into sense, so on the pump's slope the limit tripped 63 to 80 mV below its
+settled threshold at tt and ss_cold (one-off limit runs, schematic), as the record "Limit mismatch
+at 0.60 V, attempt 1" gives. Not kept.
+
+**Split stack diodes.** Each diode is now four 0.15 by 105 um devices in series on one gate and one
+well, which average their width errors. In the kit's models four 100 um segments conduct more than
+one 400 um device and took the threshold 14 to 34 mV lower ("Limit mismatch at 0.60 V, attempt 2"),
+which put the trip on the pump's slope at tt below the loaded vout, so the segments are 105 um. Over
+ten samples the upper threshold now reads 1.888 to 1.919 V at ff_hot, 0.60 V and 1.862 to 1.893 V at
+ff_hot, 0.40 V, the hysteresis stays at 23.4 mV or more and the current within 1 pA of the previous
+cell (one-off limit runs, schematic). The reference current's share, about 11 mV of sigma at ff_hot,
+comes from outside the cell and remains. The layout must draw each segment on its own active strip.
