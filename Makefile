@@ -42,11 +42,14 @@ unit: $(VENV)/bin/python model-check
 	python -m pytest -q tests
 
 # only PASS and OPEN go on; OPEN means every failure is on signoff/pending
+# SIGNOFF_JOBS caps signoff's cores on a shared machine; unset, it takes them all
+SIGNOFF_JOBS ?=
+
 signoff: $(VENV)/bin/python layout $(JOINED) $(MODEL)
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  start=$$(date +%s); \
-	  signoff run $$config 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	  signoff run $(if $(SIGNOFF_JOBS),-j $(SIGNOFF_JOBS)) $$config 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
 	  echo "wall time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	  verdict=$$(tail -n 1 build/signoff.log); \
 	  case "$$status $$verdict" in \

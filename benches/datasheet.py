@@ -80,23 +80,53 @@ def worst(row, figures):
     return min(figures, key=margin), all(margin(item) >= 0 for item in figures)
 
 
+def point_text(point):
+    parts = []
+    if "vdd" in point:
+        parts.append(f"Vin {point['vdd']:.2f} V")
+    if "iload" in point:
+        parts.append("unloaded" if point["iload"] == 0 else f"{point['iload'] * 1e9:g} nA")
+    if "temp" in point:
+        temps = point["temp"] if isinstance(point["temp"], list) else [point["temp"]]
+        parts.append(" and ".join(f"{temp:g}" for temp in temps) + " C")
+    return ", ".join(parts)
+
+
+def what(row, earlier):
+    """The row's own description, or that of the row it varies (the longest name it starts with)."""
+    if row.get("about"):
+        return row["about"]
+    stems = [name for name in earlier if row["name"].startswith(name + "_")]
+    if not stems:
+        return row.get("reason", "")
+    details = [point_text(row.get("at", {}))]
+    if row.get("samples"):
+        details.append(f"{row['samples']} mismatch samples")
+    return f"{earlier[max(stems, key=len)]} ({', '.join(detail for detail in details if detail)})"
+
+
 def spec_table(configs_figures):
     lines = ["| Row | What | Limit | Result | Worst at | Source | Status |", "|---|---|---|---|---|---|---|"]
+    earlier = {}
     for row, figures in configs_figures:
         bench = row["figure"].split(".")[0]
+        description = what(row, earlier)
+        if row.get("about"):
+            earlier[row["name"]] = row["about"]
         if not figures:
-            lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | not measured | | "
+            lines.append(f"| {row['name']} | {description} | {limit_text(row)} | not measured | | "
                          f"{SOURCES.get(bench, bench)} | unmet |")
             continue
         (where, _, unit), met = worst(row, figures)
         low, high = min(item[1] for item in figures), max(item[1] for item in figures)
         result = number(low) if low == high else f"{number(low)} to {number(high)}"
+        result += f" {unit}".rstrip()
         if row.get("samples"):
             result += f" over {row['samples']} samples"
         status = "met" if met else ("unmet, out of reach" if row.get("out_of_reach") else "unmet")
         if row.get("stretch"):
             status = f"stretch, {'met' if met else 'unmet'}"
-        lines.append(f"| {row['name']} | {row.get('about', '')} | {limit_text(row)} | {result} {unit} | "
+        lines.append(f"| {row['name']} | {description} | {limit_text(row)} | {result} | "
                      f"{where} | {SOURCES.get(bench, bench)} | {status} |")
     return lines
 

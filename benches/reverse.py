@@ -38,7 +38,9 @@ WINDOW = 1e-3           # s, the last stretch of a run
 STEP = 2e-6             # s, the source's step as in the deck
 
 # Upper threshold of the output limit at Vin 0.40 V (limit bench, one-off signoff sim runs at tt
-# and ff_hot, schematic limit and reference), the level a store reaches unloaded.
+# and ff_hot, schematic limit and reference), the level a store reaches unloaded. These are the
+# thresholds of the limit with single 400 um stack diodes, the circuit of the record in doc/;
+# the segmented stack sits 4.7 and 12.8 mV lower.
 UPPER = {"tt": 1.766, "ff_hot": 1.885}
 FLOOR = 1.2
 CORNERS = ["tt", "ff_hot"]
@@ -362,9 +364,10 @@ def main(arguments):
         return length if length > SHORT else None
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
-        # a short run that gives figures is kept, and its long run follows it in the queue
+        # a run that gives figures is kept, and a long run follows its short run in the queue
         jobs = [(case, SHORT) for case in chosen if result(case, SHORT)[0] is None]
-        jobs += [(case, longer(case)) for case in chosen if (case, SHORT) not in jobs and longer(case)]
+        jobs += [(case, longer(case)) for case in chosen
+                 if (case, SHORT) not in jobs and longer(case) and result(case, longer(case))[0] is None]
         running = {pool.submit(simulate, job): job for job in jobs}
         while running:
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)

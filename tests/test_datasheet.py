@@ -48,3 +48,20 @@ def test_values_refuse_a_garbled_number(tmp_path):
 def test_a_row_with_no_figures_is_unmet():
     lines = datasheet.spec_table([({"name": "model_agreement", "figure": "model.vout_error_mv", "max": 40}, [])])
     assert lines[-1].endswith("| unmet |")
+
+
+def test_a_varied_row_takes_the_description_of_its_stem():
+    base = {"name": "startup_reference", "figure": "startup.t_ref_us", "max": 1000, "unit": "us",
+            "about": "time to 90% of the reference current"}
+    varied = {"name": "startup_reference_mismatch", "figure": "startup.t_ref_us", "max": 1000, "unit": "us",
+              "samples": 10, "at": {"vdd": 0.4, "iload": 100e-9}}
+    lines = datasheet.spec_table([(base, [("tt", 80.0, "us")]),
+                                  (varied, [("tt sample 1", 114.5, "us"), ("tt sample 2", 118.6, "us")])])
+    assert "| time to 90% of the reference current (Vin 0.40 V, 100 nA, 10 mismatch samples) |" in lines[-1]
+    assert "| 114.5 to 118.6 us over 10 samples |" in lines[-1]
+    assert "| 80 us |" in lines[-2]
+
+
+def test_a_row_with_no_stem_and_no_description_gives_its_reason():
+    row = {"name": "settled_350", "figure": "convert.vout_drift_mv", "reason": "the points of the 0.35 V row"}
+    assert datasheet.what(row, {"settled_400": "drift"}) == "the points of the 0.35 V row"
