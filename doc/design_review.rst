@@ -140,12 +140,15 @@ not yet built says so.
        ff_hot, 1.2 V, pin open the pump runs backwards and keeps the clock at
        544 kHz with vin at 0.226 V, draining 374 nA (first 1 ms only, 13
        CPU-minutes a millisecond). The source at 0 V stops the clock within
-       a few microseconds. The well selectors cut the store current by 2 to
-       7% at tt (last millisecond of 10 ms, against the extracted core) and
-       by 6 to 10% at ff_hot where the clock stops (first millisecond,
-       against the same schematic core), and by 1% where it runs, because
-       the store's path starts at stage 4, whose wells sit on vout in both
-       forms. The cell keeps the committed tie.
+       a few microseconds. Against the same schematic core over the last
+       millisecond of 10 ms, the well selectors cut the store current by 5
+       to 9% at tt and by about 21% at ff_hot where the clock stops, and by
+       1% over 1 ms where it runs, because the store's path starts at stage
+       4, whose wells sit on vout in both forms. They slow start-up at
+       ss_cold from 832 to 955 us (well-bias record), so the cell keeps the
+       committed tie. The four cases whose clock still runs after 1 ms
+       (ff_hot, 1.2 V, pin open in each well form, and tt, 1.2 V, pin open
+       on the schematic core) were run for 1 ms only (listed as open).
 
 Review of the first cut
 -----------------------

@@ -209,7 +209,7 @@ def running(folder, source, limit_state, freq):
     for label, vout in (("high", top), ("low", top - HEADROOM)):
         name = f"run_{source:.2f}_{label}"
         point = periods_run(folder, name, source, pin_guess(source, 2e-6), vout, LEAST_PERIODS, freq,
-                            limit_state["running"])
+                            released(limit_state, vout))
         if point["held"] > 0:
             raise CharacterisationError(f"{name}: the output limit held the pump at vout {vout:.3f} V")
         point.update(source=source, vout=vout, label=label)
@@ -252,7 +252,22 @@ def limit(folder):
         if (wave["full"][index] > 0.5 * wave["vin"][index]) != expect:
             raise CharacterisationError(f"limit: the flag is not {'high' if expect else 'low'} at {when * 1e6:.0f} us")
         states[mode] = {net: float(wave[net][index]) for net in inner + ["ibias", "full"]}
-    return {"upper": found["upper_v"], "lower": found["lower_v"], **states}
+    return {"upper": found["upper_v"], "lower": found["lower_v"], "wave": wave, "nets": inner + ["ibias", "full"],
+            **states}
+
+
+def released(limit_state, vout):
+    """The limit's nets on the bench's slow rise where it passes vout, below the upper threshold.
+    The stack's long segments take tens of microseconds to follow a step of vout, so a run that
+    starts them from another level trips the limit before they settle."""
+    if vout <= limit_post.BOTTOM:
+        return limit_state["running"]
+    when = limit_post.FALL1 + limit_post.HOLD + (vout - limit_post.BOTTOM) / limit_post.SLOW
+    wave = limit_state["wave"]
+    index = int(np.searchsorted(wave["time"], when))
+    if vout >= limit_state["upper"] or wave["full"][index] > 0.5 * wave["vin"][index]:
+        raise CharacterisationError(f"limit: no released state at vout {vout:.3f} V")
+    return {net: float(wave[net][index]) for net in limit_state["nets"]}
 
 
 def macro(folder):

@@ -124,3 +124,36 @@ def test_trace_refuses_a_short_file(tmp_path):
     path.write_text("time vout vin_pin\n1e-3 0.5 0.3\n")
     with pytest.raises(records.RecordError):
         records.read_trace(str(path))
+
+
+# LIMIT STATE AT A HELD VOUT
+
+def limit_wave(trip):
+    """The limit bench's slow rise with one stack net at half of vout and full rising at trip."""
+    bench = characterise.limit_post
+    time = np.linspace(0, bench.RISE2 + bench.HOLD, 20001)
+    start = bench.FALL1 + bench.HOLD
+    vout = np.where(time < start, bench.BOTTOM, np.minimum(bench.BOTTOM + bench.SLOW * (time - start), bench.TOP))
+    pin = np.full_like(time, 0.40)
+    return {"time": time, "vin": pin, "full": np.where(vout > trip, pin, 0.0), "xlim.stack1": 0.5 * vout}
+
+
+@pytest.mark.parametrize("vout", [1.60, 1.73])
+def test_released_state_follows_the_slow_rise(vout):
+    state = {"upper": 1.7615, "wave": limit_wave(1.7615), "nets": ["xlim.stack1", "full"], "running": {}}
+    found = characterise.released(state, vout)
+    assert found["xlim.stack1"] == pytest.approx(0.5 * vout, abs=2e-3)
+    assert found["full"] == 0.0
+
+
+def test_released_state_below_the_bench_is_the_running_state():
+    state = {"upper": 1.7615, "wave": limit_wave(1.7615), "nets": ["xlim.stack1"], "running": {"xlim.stack1": 0.7}}
+    assert characterise.released(state, 1.40) == {"xlim.stack1": 0.7}
+
+
+def test_released_state_refuses_a_held_level():
+    state = {"upper": 1.7615, "wave": limit_wave(1.70), "nets": ["xlim.stack1"], "running": {}}
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.released(state, 1.75)
+    with pytest.raises(characterise.CharacterisationError):
+        characterise.released(state, 1.80)

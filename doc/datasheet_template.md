@@ -124,33 +124,38 @@ vout at 0.40 V and 200 nA. The fitted stage gain alpha exceeds the ideal 1 becau
 ## Reverse mode
 
 With the harvester lost, a charged store on vout can run the pump backwards and power its own
-clock. The reverse-mode record (doc/reverse_mode.md, `make reverse`, one-off runs outside CI on the
-circuit of commit cdd245f, whose cells are those of this run) starts 100 nF at the output limit's
-upper threshold (1.766 V at tt, 1.885 V at ff_hot) or at 1.2 V and steps the source from 0.40 V to
-0 V behind 20 kohm, or leaves the pin open. On the extracted core with the committed wells:
+clock. The reverse-mode record (doc/reverse_mode.md, `make reverse`, one-off runs outside CI)
+starts 100 nF at the output limit's upper threshold (1.766 V at tt, 1.885 V at ff_hot) or at
+1.2 V and steps the source from 0.40 V to 0 V behind 20 kohm, or leaves the pin open. It ran on
+the circuit of commit cdd245f, whose limit had single 400 um stack diodes with thresholds 4.7 and
+12.8 mV above this run's; every other cell is the same. On the extracted core with the committed
+wells:
 
-| Corner | Store | Source | Store current, last ms of 10 ms | Clock |
+| Corner | Store | Source | Store current, last ms of the run | Clock |
 |---|---|---|---|---|
-| tt | 1.766 V | 0 V | 0.90 nA | stops within 3 us |
-| tt | 1.766 V | open | 0.89 nA | stops by 1.35 ms |
-| tt | 1.2 V | 0 V | 0.58 nA | stops within 3 us |
-| tt | 1.2 V | open | 0.57 nA | stops by 1.04 ms |
-| ff_hot | 1.885 V | 0 V | 22.2 nA | stops |
-| ff_hot | 1.885 V | open | 21.8 nA | stops by 0.11 ms |
-| ff_hot | 1.2 V | 0 V | 20.2 nA | stops |
-| ff_hot | 1.2 V | open | 374 nA over the first 1 ms only | runs backwards at 544 kHz, vin held at 0.226 V |
+| tt | 1.766 V | 0 V | 0.90 nA over 10 ms | stops within 3 us |
+| tt | 1.766 V | open | 0.89 nA over 10 ms | stops by 1.35 ms |
+| tt | 1.2 V | 0 V | 0.58 nA over 10 ms | stops within 3 us |
+| tt | 1.2 V | open | 0.57 nA over 10 ms | stops by 1.04 ms |
+| ff_hot | 1.885 V | 0 V | 22.2 nA over 10 ms | stops within 4 us |
+| ff_hot | 1.885 V | open | 21.8 nA over 10 ms | stops by 0.11 ms |
+| ff_hot | 1.2 V | 0 V | 20.2 nA over 10 ms | stops within 4 us |
+| ff_hot | 1.2 V | open | 374 nA over a 1 ms run | runs backwards at 544 kHz, vin held at 0.226 V |
 
 At tt about 0.54 nA of the store current goes into the limit's detector at 1.766 V and 0.36 to
-0.49 nA leaks down the stage-4 switches to the pin; at ff_hot nearly all of it leaks down the
+0.49 nA leaks down the stage-4 switches to the pin. At ff_hot nearly all of it leaks down the
 stage-4 switches. A source at 0 V pulls the pin down through its 20 kohm and stops the clock within
-microseconds. Only with the pin open at ff_hot and a store below the limit does the pump run
-backwards, and then it drains the store at about 0.37 uA; that case was run for 1 ms, at about 13
-CPU-minutes a millisecond. The published design biased the PMOS wells in reverse to cut this
-leakage. Here the well selectors of the well-bias record cut the store current by only 2 to 7% at
-tt and 1 to 10% at ff_hot, because the leakage starts at stage 4, whose wells sit on vout in either
-form, while they slow start-up at ss_cold from 832 to 955 us. So the macro keeps each PMOS well on
-its own stage output. A chip that must hold a store with the harvester lost should disconnect the
-pin or add a reverse-blocking switch; the macro has none.
+microseconds. Only with the pin open and a store below the limit does the pump run backwards,
+at ff_hot on every core and at tt on the schematic core (41 nA over 1 ms at 126 kHz), while the
+extracted core's clock at tt stops by 1.04 ms. Those cases were run for 1 ms, because a running
+clock costs about 13 CPU-minutes a millisecond at ff_hot. The published design biased the PMOS wells
+in reverse to cut this leakage. On the schematic core the well selectors of the well-bias record
+cut the store current by 5 to 9% at tt and by about 21% at ff_hot where the clock stops, and by 1%
+where it runs, because stage 4's wells sit on vout in either form. They also slow start-up at
+ss_cold from 832 to 955 us in the well-bias record, so the macro keeps each PMOS well on its own
+stage output. A chip that must
+hold a store with the harvester lost should disconnect the pin or add a reverse-blocking switch,
+because the macro has none.
 
 ## Noise
 
