@@ -81,14 +81,17 @@ def worst(row, figures):
 
 
 def point_text(point):
+    def each(name):
+        value = point[name]
+        return value if isinstance(value, list) else [value]
+
     parts = []
     if "vdd" in point:
-        parts.append(f"Vin {point['vdd']:.2f} V")
+        parts.append("Vin " + " and ".join(f"{vdd:.2f}" for vdd in each("vdd")) + " V")
     if "iload" in point:
-        parts.append("unloaded" if point["iload"] == 0 else f"{point['iload'] * 1e9:g} nA")
+        parts.append(" and ".join("unloaded" if load == 0 else f"{load * 1e9:g} nA" for load in each("iload")))
     if "temp" in point:
-        temps = point["temp"] if isinstance(point["temp"], list) else [point["temp"]]
-        parts.append(" and ".join(f"{temp:g}" for temp in temps) + " C")
+        parts.append(" and ".join(f"{temp:g}" for temp in each("temp")) + " C")
     return ", ".join(parts)
 
 

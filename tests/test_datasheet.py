@@ -65,3 +65,7 @@ def test_a_varied_row_takes_the_description_of_its_stem():
 def test_a_row_with_no_stem_and_no_description_gives_its_reason():
     row = {"name": "settled_350", "figure": "convert.vout_drift_mv", "reason": "the points of the 0.35 V row"}
     assert datasheet.what(row, {"settled_400": "drift"}) == "the points of the 0.35 V row"
+
+
+def test_a_swept_point_names_every_level():
+    assert datasheet.point_text({"vdd": [0.35, 0.6], "iload": [0, 200e-9]}) == "Vin 0.35 and 0.60 V, unloaded and 200 nA"

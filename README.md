@@ -60,7 +60,7 @@ limit cycles.
 | Plate swing between settled levels, 0.35 and 0.60 V | at least 95% | 95.9 to 100.8% | ss_cold 0.35 V | macro, extracted core | met |
 | Both plates above half the pin (own row) | at most 1% | 0% everywhere, mismatch too | | macro, extracted core | met |
 | Neither plate below a tenth of the pin (own row) | at most 1% | 0% everywhere, mismatch too | | macro, extracted core | met |
-| Output limit, upper threshold (own rows) | 1.35 to 1.95 V | 1.759 to 1.911 V; 1.743 to 1.799 V over 10 samples | ff_hot 0.60 V | limit bench, schematic | met |
+| Output limit, upper threshold (own rows) | 1.35 to 1.95 V | 1.754 to 1.898 V (run of commit ea65ca2, segmented stack) | ff_hot 0.60 V | limit bench, schematic | met |
 | Output limit, hysteresis (own rows) | at least 10 mV | 25.3 to 45.0 mV | ff_hot 0.35 V | limit bench, schematic | met |
 | Output limit, own current (own row) | at most 5 nA | 2.1 to 15.3 nA | ff_hot 0.60 V | limit bench, schematic | out of reach at ff_hot |
 | Highest vout, unloaded, 0.60 V (own row) | at most 2.0 V | 1.823 to 1.941 V | ff_hot | macro, extracted core | met |
@@ -69,7 +69,7 @@ limit cycles.
 | Core Vout at 80 kHz, 0.40 V, 200 nA (core_vout) | at least 1.10 V | 1.364 to 1.584 V | ss_cold | core alone, extracted | met |
 | Core DRC, LVS, planted phase-strap fault | zero errors, match, caught | zero, match, caught | | drawn core | met |
 | Restart after a dropout (own row) | 0 mV | 0 at tt and ff_hot, 0.757 mV at ss_cold | ss_cold | macro, extracted core | out of reach at ss_cold |
-| Model against transistors | at most 40 mV | no model yet | | | open |
+| Model against transistors (model_agreement) | at most 40 mV | 6.5 to 28.6 mV (run of commit ea65ca2) | ff_hot | model against the macro, extracted core | met |
 
 "Out of reach" marks a row whose three or more recorded attempts (doc/attempts/, named in the row)
 show that the present design cannot meet it; it stays printed as unmet and listed in signoff/pending.
@@ -91,17 +91,23 @@ has not been rerun with the output limit; doc/crossings.md still gives the run o
 The rows that still miss, and every part not built yet, are listed in signoff/pending with their
 figures; `make test` prints that list.
 
-Two planted circuit faults came after that run, each a patch in tests/faults/ that signoff applies
-to a copy of the project. With the ring's five NMOS starve devices drawn at 10u against the 2.5u
-bias diode, the clock runs at 1646 to 1931 kHz at ff_hot and at 518 and 520 kHz at tt and 0.60 V,
-so oscillator_frequency fails, while ss_cold stays inside at 170 to 236 kHz. With every flying
+The datasheet (doc/datasheet.md, made by benches/datasheet.py) gives every row from the later
+clean-clone .ci/run of commit ea65ca2, after the output limit's stack diodes were split into four
+segments each (rows above marked with that run come from it). That run ended with exit 0, malup
+SIGNOFF OPEN on the four out-of-reach rows only and malup_core SIGNOFF PASS, in 2095 s of wall time
+and 178.1 CPU-minutes on 8 cores. That is over the 120 CPU-minute budget, because this machine now
+runs the same benches 1.3 to 2 times slower than in the d724ad8 run; the overrun is listed in
+signoff/pending.
+
+Two planted circuit faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies
+to a copy of the project. With the ring's five PMOS starve devices drawn at four times their ratio
+to the bias diode, the clock at ff_hot, 0.40 V, 200 nA runs at 838.7 kHz and
+oscillator_frequency_fast (the clock row's fast corner alone, one run) fails. With every flying
 capacitor unit drawn at half its side, a quarter of its area, the core's vout at 80 kHz falls to
-0.515 V at tt, 0.255 V at ss_cold and 0.549 V at ff_hot, and core_vout fails. Both come from one-off
-runs of `signoff run --only faults` (schematic oscillator, extracted core). The oscillator fault's 18
-runs took 16 CPU-minutes, ten of them at ff_hot, where each run follows a clock near 1.8 MHz for
-90 to 110 s, and the capacitor fault's three pump runs took 5. With --only faults, signoff
-also reran each configuration's whole spec as its clean reference, 78 CPU-minutes for the macro
-and 5 for the core.
+0.255 to 0.549 V and core_vout fails, and the model bench on that copy fits a stage resistance four
+times higher at tt (doc/model_fault.md). Both are from the run of commit ea65ca2. `signoff run
+--release` has not been tried yet, because signoff/pending still holds rows that are not out of
+reach (review_r13, review_r24, review_runs, the CPU budget and a tool item).
 
 ## Set-up and use
 
@@ -127,6 +133,7 @@ makes a Python venv from requirements.txt on first use.
 | `make charge-time` | the model bench at every corner through `signoff sim`, then the model's charge time of a 100 nF store, written to doc/charge_time.md and doc/charge_time.png |
 | `make load-curve` | the same parameters, then the model's vout and efficiency against load, written to doc/load_curve.md and doc/load_curve.png |
 | `make reverse` | the reverse mode outside CI: a charged 100 nF store with the source stepped to 0 V or left open, written to doc/reverse_mode.md |
+| `SIGNOFF_JOBS=4 make test` | the same tests with signoff held to four cores, for a shared machine |
 
 The project needs `signoff`, the sign-off command of this workplace, which runs the benches over
 the corners and mismatch, checks the drawn core (DRC, LVS, extraction) and judges every figure against

@@ -161,7 +161,7 @@ because the macro has none.
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of
 the clocked output is not simulated as such. The output ripple is measured in transient: at tt,
-0.40 V, 200 nA the pin ripples by PIN_RIPPLE mV peak to peak (convert bench of that run), and vout
+0.40 V, 200 nA the pin ripples by 17.6 mV peak to peak (convert bench of that run), and vout
 by the charge of one transfer over 100 pF, about 4 mV at 200 nA and 236 kHz. No noise figure is
 given; one would be an estimate from .noise and would say so.
 
