@@ -366,8 +366,8 @@ def main(arguments):
     with concurrent.futures.ThreadPoolExecutor(max_workers=CORES) as pool:
         # a run that gives figures is kept, and a long run follows its short run in the queue
         jobs = [(case, SHORT) for case in chosen if result(case, SHORT)[0] is None]
-        jobs += [(case, longer(case)) for case in chosen
-                 if (case, SHORT) not in jobs and longer(case) and result(case, longer(case))[0] is None]
+        lengths = {case: longer(case) for case in chosen if (case, SHORT) not in jobs}
+        jobs += [(case, length) for case, length in lengths.items() if length and result(case, length)[0] is None]
         running = {pool.submit(simulate, job): job for job in jobs}
         while running:
             done, _ = concurrent.futures.wait(running, return_when=concurrent.futures.FIRST_COMPLETED)
@@ -375,8 +375,8 @@ def main(arguments):
                 case, length = running.pop(future)
                 if future.result():
                     failed.append(f"{os.path.basename(folder(case, length))}: ngspice exit {future.result()}")
-                elif length == SHORT and longer(case):
-                    job = (case, longer(case))
+                elif length == SHORT and (length := longer(case)):
+                    job = (case, length)
                     running[pool.submit(simulate, job)] = job
 
     # Each case is read from its longest run that gives figures, now or from an earlier call.
