@@ -202,7 +202,12 @@ run in the last column.
        536 nA at tt; start-up at ss_cold 831 us and at tt, 0 C, 0.35 V
        723 us, above the 700 us aim (683 us before the plate clamps, whose
        release adds 40 us; listed as open);
-       core_vout at ff_hot 1.511 V on the extracted core.
+       core_vout at ff_hot 1.511 V on the extracted core. With the output
+       limit the clean-clone .ci/run of commit ea65ca2 gives 747 us there,
+       the 24 us more being the limit's gate load on the ring's bias net.
+       Three recorded attempts (doc/attempts/review_r13_*) reach 696.3 us in
+       one-off runs on the extracted core, and the last is owed with a new
+       settled-start pass at ff_hot (listed as open).
    * - R14
      - The pump PMOS wells sit on their own stage outputs, so the off switch
        gets no reverse body bias.
