@@ -8,6 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPLATE = os.path.join(ROOT, "doc", "datasheet_template.md")
 DATASHEET = os.path.join(ROOT, "doc", "datasheet.md")
 CONFIGS = ["signoff/malup.toml", "signoff/malup_core.toml"]
+CROSSING_RUNS = ["limit_crossings", "unloaded_crossing"]     # folders that make crossings leaves
 
 # what each bench simulates
 SOURCES = {
@@ -51,6 +52,14 @@ def values(path):
                 found.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["unit"]))
             except (KeyError, ValueError):
                 raise DatasheetError(f"{path}: unparsed line {row}") from None
+    return found
+
+
+def crossing_figures(folder):
+    """The figures of the crossing runs of the output limit, which make crossings leaves in folder."""
+    found = {}
+    for name in CROSSING_RUNS:
+        found.update(values(os.path.join(folder, name, "spec", "values.csv")))
     return found
 
 
@@ -167,13 +176,15 @@ def model_table(run):
 
 
 def main():
-    if len(sys.argv) != 4:
-        print("usage: python benches/datasheet.py MALUP_RUN CORE_RUN 'the run that made them'", file=sys.stderr)
+    if len(sys.argv) != 5:
+        print("usage: python benches/datasheet.py MALUP_RUN CORE_RUN CROSSINGS 'the run that made them'",
+              file=sys.stderr)
         sys.exit(2)
-    malup_run, core_run, label = sys.argv[1:]
+    malup_run, core_run, crossings, label = sys.argv[1:]
     try:
         figures = values(os.path.join(malup_run, "spec", "values.csv"))
         figures.update(values(os.path.join(core_run, "spec", "values.csv")))
+        crossing = crossing_figures(crossings)
         every = [(row, figures.get(row["name"], [])) for config in CONFIGS for row in rows(config)]
         tables = {
             "run": label,
@@ -181,6 +192,10 @@ def main():
             "limit_table": "\n".join(point_table(figures, ["limit_upper", "limit_hysteresis", "limit_current"],
                                                  ["Upper threshold", "Hysteresis", "Own current"])),
             "vout_max_table": "\n".join(point_table(figures, ["vout_max_unloaded"], ["Highest vout"])),
+            "crossing_limit_table": "\n".join(point_table(
+                crossing, ["limit_upper_crossing", "limit_hysteresis", "limit_current"],
+                ["Upper threshold", "Hysteresis", "Own current"])),
+            "crossing_vout_table": "\n".join(point_table(crossing, ["vout_max_unloaded_crossing"], ["Highest vout"])),
             "voltage_table": "\n".join(point_table(
                 figures, ["gate_oxide_startup", "drain_source_startup", "gate_oxide_restart", "drain_source_restart",
                           "gate_oxide_return_step", "drain_source_return_step"],

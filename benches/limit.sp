@@ -5,7 +5,8 @@ MALUP output limit on slow vout ramps, then a dropout and a start-up
 * Ramps at the pump's slope (mV/us) and at a third of it, then a settling ramp at a twelfth
 * across the thresholds, each rising and falling. Then vout is held at the stress level while
 * the pin drops out, and drains at 10 mV/us, as fast as the return bench's 1 uA empties it,
-* before the pin ramps up again.
+* before the pin ramps up again. The levels suit the sign-off corners. A run at the crossing
+* corners sets them from 1.2 to 2.6 V, and the deck prints them on nodes for the post script.
 .param swing={top - bottom}
 .param rise1={20u + 1u * swing / fast * 1000}
 .param fall1={rise1 + 10u + 1u * swing / fast * 1000}
@@ -22,6 +23,12 @@ MALUP output limit on slow vout ramps, then a dropout and a start-up
 .param drain={dropout + 100u}
 .param empty={drain + 210u}
 .param ramp={empty + 10u}
+
+* LEVELS
+vbottom bottom 0 {bottom}
+vtop top 0 {top}
+vnear near 0 {near}
+vfar far 0 {far}
 
 * HARVESTER AND REFERENCE
 * The reference runs from its operating point. The ring is left out, and one NMOS of the
@@ -45,7 +52,7 @@ vmeterout vout limout 0
 xlim limin limout ibias full 0 malup_lim
 cfull full 0 5f
 
-.save v(vin) v(vout) v(full) v(ibias) i(vmeterin) i(vmeterout)
+.save v(vin) v(vout) v(full) v(ibias) i(vmeterin) i(vmeterout) v(bottom) v(top) v(near) v(far)
 + v(xlim.upper1) v(xlim.upper2) v(xlim.upper3) v(xlim.stack1) v(xlim.lower1) v(xlim.lower2) v(xlim.lower3)
 + v(xlim.stack2) v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.hyst2)
 + v(xlim.hyst3) v(xlim.hyst4) v(xlim.pbias) v(xlim.bias1) v(xlim.bias2) v(xlim.bias3) v(xlim.bias4) v(xlim.bias5)
@@ -59,6 +66,6 @@ let ivin = i(vmeterin)
 let ivout = i(vmeterout)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.dat vin vout full ibias ivin ivout xlim.upper1 xlim.upper2 xlim.upper3 xlim.stack1 xlim.lower1 xlim.lower2 xlim.lower3 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.bias8 xlim.bias9 xlim.bias10 xlim.bias11 xlim.bias12 xlim.bias13 xlim.bias14 xlim.bias15 xlim.fullb xlim.first1 xlim.first2 xlim.outtop xlim.schmitt
+wrdata limit.dat vin vout full ibias ivin ivout bottom top near far xlim.upper1 xlim.upper2 xlim.upper3 xlim.stack1 xlim.lower1 xlim.lower2 xlim.lower3 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.bias8 xlim.bias9 xlim.bias10 xlim.bias11 xlim.bias12 xlim.bias13 xlim.bias14 xlim.bias15 xlim.fullb xlim.first1 xlim.first2 xlim.outtop xlim.schmitt
 .endc
 .end

@@ -9,20 +9,34 @@ CELL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "cells", "
 PORTS = {"vin": "vin", "vout": "vout", "ibias": "ibias", "full": "full", "vss": None}
 
 # RAMPS, as in the deck
-BOTTOM, TOP = 1.5, 2.05        # V
-NEAR, FAR = 1.65, 2.0          # V, span of the settling ramp
 FAST, SLOW, SETTLE = 3e3, 1e3, 0.25e3   # V/s, the pump's slope, a third and a twelfth of it
 START, HOLD = 20e-6, 10e-6
-RISE1 = START + (TOP - BOTTOM) / FAST
-FALL1 = RISE1 + HOLD + (TOP - BOTTOM) / FAST
-RISE2 = FALL1 + HOLD + (TOP - BOTTOM) / SLOW
-FALL2 = RISE2 + HOLD + (TOP - BOTTOM) / SLOW
-START3 = FALL2 + HOLD
-RISE3 = START3 + (NEAR - BOTTOM) / FAST + (FAR - NEAR) / SETTLE + (TOP - FAR) / FAST
-FALL3 = RISE3 + HOLD + (TOP - FAR) / FAST + (FAR - NEAR) / SETTLE + (NEAR - BOTTOM) / FAST
-DROPOUT = FALL3 + 30e-6
-EMPTY = DROPOUT + 310e-6       # vout at 0 V from here, the pin ramps from 10 us later
-RUN_LENGTH = EMPTY + 90e-6
+LEVELS = ["bottom", "top", "near", "far"]   # V, the deck's levels, which it prints on nodes of these names
+
+
+class Ramps:
+    """The deck's timetable for its levels: vout between bottom and top, settling from near to far."""
+
+    def __init__(self, bottom, top, near, far):
+        if not bottom < near < far < top:
+            raise WaveformError(f"ramp levels {bottom}, {near}, {far}, {top} V are not in rising order")
+        self.bottom, self.top, self.near, self.far = bottom, top, near, far
+        self.rise1 = START + (top - bottom) / FAST
+        self.fall1 = self.rise1 + HOLD + (top - bottom) / FAST
+        self.rise2 = self.fall1 + HOLD + (top - bottom) / SLOW
+        self.fall2 = self.rise2 + HOLD + (top - bottom) / SLOW
+        self.start3 = self.fall2 + HOLD
+        self.rise3 = self.start3 + (near - bottom) / FAST + (far - near) / SETTLE + (top - far) / FAST
+        self.fall3 = self.rise3 + HOLD + (top - far) / FAST + (far - near) / SETTLE + (near - bottom) / FAST
+        self.dropout = self.fall3 + 30e-6
+        self.empty = self.dropout + 310e-6      # vout at 0 V from here, the pin ramps from 10 us later
+        self.run_length = self.empty + 90e-6
+
+
+def ramps(wave):
+    """The timetable of a run, from the level nodes that the deck prints."""
+    return Ramps(*(float(wave[name][0]) for name in LEVELS))
+
 
 BELOW = (12e-3, 2e-3)      # V under the upper threshold, window of the current reading
 
@@ -75,15 +89,19 @@ def switch(time, full, pin, left, right, direction):
 def measure(directory):
     found = devices()
     nets = sorted({net for _, terminals in found for net in terminals if net is not None} | {"ivin", "ivout"})
-    wave = read_wrdata(os.path.join(directory, "limit.dat"), nets)
+    wave = read_wrdata(os.path.join(directory, "limit.dat"), nets + LEVELS)
     time, pin, vout, full = wave["time"], wave["vin"], wave["vout"], wave["full"]
-    require_length(time, RUN_LENGTH)
+    bench = ramps(wave)
+    require_length(time, bench.run_length)
 
     # THRESHOLDS
     crossing = {}
-    for name, left, right, direction in [("upper_fast", START, RISE1, 1), ("lower_fast", RISE1 + HOLD, FALL1, -1),
-                                         ("upper_slow", FALL1 + HOLD, RISE2, 1), ("lower_slow", RISE2 + HOLD, FALL2, -1),
-                                         ("upper", START3, RISE3, 1), ("lower", RISE3 + HOLD, FALL3, -1)]:
+    for name, left, right, direction in [("upper_fast", START, bench.rise1, 1),
+                                         ("lower_fast", bench.rise1 + HOLD, bench.fall1, -1),
+                                         ("upper_slow", bench.fall1 + HOLD, bench.rise2, 1),
+                                         ("lower_slow", bench.rise2 + HOLD, bench.fall2, -1),
+                                         ("upper", bench.start3, bench.rise3, 1),
+                                         ("lower", bench.rise3 + HOLD, bench.fall3, -1)]:
         when = switch(time, full, pin, left, right, direction)
         crossing[name] = (when, float(np.interp(when, time, vout)))
     upper, lower = crossing["upper"][1], crossing["lower"][1]
@@ -95,19 +113,19 @@ def measure(directory):
     delay_down = (lower - crossing["lower_fast"][1]) / (FAST - SETTLE)
 
     # OWN CURRENT
-    rising = span(time, START3, crossing["upper"][0])
+    rising = span(time, bench.start3, crossing["upper"][0])
     low_edge = np.interp(upper - BELOW[0], vout[rising], time[rising])
     high_edge = np.interp(upper - BELOW[1], vout[rising], time[rising])
 
     # LEVELS
-    high_window = (RISE2, RISE2 + HOLD)
-    low_window = (FALL1 + HOLD, FALL1 + HOLD + 0.1 / SLOW)
+    high_window = (bench.rise2, bench.rise2 + HOLD)
+    low_window = (bench.fall1 + HOLD, bench.fall1 + HOLD + 0.1 / SLOW)
     full_high = average(time, full, *high_window) / average(time, pin, *high_window)
     low_samples = span(time, *low_window)
     full_low = np.max(np.abs(full[low_samples])) / average(time, pin, *low_window)
 
     # START-UP WITH VOUT EMPTY
-    empty = span(time, EMPTY, time[-1])
+    empty = span(time, bench.empty, time[-1])
     startup = np.max(full[empty]) / pin[-1]
 
     # RATINGS

@@ -19,6 +19,10 @@ bload nload 0 i = {iload} * min(1, max(v(nload), 0) / 0.05)
 .param from_below = 0 vtop = {3.0 - 3.75 * vdd}
 .include benches/steady_state.inc
 
+* The ceiling sits on a node so that a run can set vtop. At ff, 0 C the limit holds the pump from
+* about 1.37 V, so the crossing runs start vout lower there.
+vceiling ceiling 0 {vtop}
+
 .save v(vin) v(xdut.vlo) v(xdut.clk) v(xdut.xosc.ring5) v(xdut.p1) v(xdut.p2)
 
 * RUN LENGTH

@@ -244,25 +244,27 @@ def limit(folder):
     path = os.path.join(folder, "limit.dat")
     nets = open(path).readline().split()[1:]
     inner = [net for net in nets if net.startswith("xlim.")]
-    wave = read_wrdata(path, inner + ["ibias", "full", "vin"])
+    wave = read_wrdata(path, inner + ["ibias", "full", "vin"] + limit_post.LEVELS)
+    bench = limit_post.ramps(wave)
     states = {}
-    for mode, when, expect in (("held", limit_post.RISE2 + 0.5 * limit_post.HOLD, True),
-                               ("running", limit_post.FALL1 + 0.5 * limit_post.HOLD, False)):
+    for mode, when, expect in (("held", bench.rise2 + 0.5 * limit_post.HOLD, True),
+                               ("running", bench.fall1 + 0.5 * limit_post.HOLD, False)):
         index = int(np.searchsorted(wave["time"], when))
         if (wave["full"][index] > 0.5 * wave["vin"][index]) != expect:
             raise CharacterisationError(f"limit: the flag is not {'high' if expect else 'low'} at {when * 1e6:.0f} us")
         states[mode] = {net: float(wave[net][index]) for net in inner + ["ibias", "full"]}
     return {"upper": found["upper_v"], "lower": found["lower_v"], "wave": wave, "nets": inner + ["ibias", "full"],
-            **states}
+            "ramps": bench, **states}
 
 
 def released(limit_state, vout):
     """The limit's nets on the bench's slow rise where it passes vout, below the upper threshold.
     The stack's long segments take tens of microseconds to follow a step of vout, so a run that
     starts them from another level trips the limit before they settle."""
-    if vout <= limit_post.BOTTOM:
+    bench = limit_state["ramps"]
+    if vout <= bench.bottom:
         return limit_state["running"]
-    when = limit_post.FALL1 + limit_post.HOLD + (vout - limit_post.BOTTOM) / limit_post.SLOW
+    when = bench.fall1 + limit_post.HOLD + (vout - bench.bottom) / limit_post.SLOW
     wave = limit_state["wave"]
     index = int(np.searchsorted(wave["time"], when))
     if vout >= limit_state["upper"] or wave["full"][index] > 0.5 * wave["vin"][index]:

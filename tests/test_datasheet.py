@@ -69,3 +69,24 @@ def test_a_row_with_no_stem_and_no_description_gives_its_reason():
 
 def test_a_swept_point_names_every_level():
     assert datasheet.point_text({"vdd": [0.35, 0.6], "iload": [0, 200e-9]}) == "Vin 0.35 and 0.60 V, unloaded and 200 nA"
+
+
+def crossing_run(folder, name, lines):
+    path = folder / name / "spec"
+    path.mkdir(parents=True)
+    (path / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(line + "\n" for line in lines))
+
+
+def test_crossing_figures_join_both_runs(tmp_path):
+    crossing_run(tmp_path, "limit_crossings", ["limit_upper_crossing,ss_hot vdd=0.6,2.2967,V,schematic",
+                                               "limit_upper_crossing,ff_cold vdd=0.35,1.3706,V,schematic"])
+    crossing_run(tmp_path, "unloaded_crossing", ["vout_max_unloaded_crossing,ss_hot iload=0 vdd=0.6,2.3245,V,schematic"])
+    found = datasheet.crossing_figures(str(tmp_path))
+    assert found["limit_upper_crossing"] == [("ss_hot vdd=0.6", 2.2967, "V"), ("ff_cold vdd=0.35", 1.3706, "V")]
+    assert found["vout_max_unloaded_crossing"] == [("ss_hot iload=0 vdd=0.6", 2.3245, "V")]
+
+
+def test_crossing_figures_refuse_a_missing_run(tmp_path):
+    crossing_run(tmp_path, "limit_crossings", ["limit_upper_crossing,ss_hot vdd=0.6,2.2967,V,schematic"])
+    with pytest.raises(datasheet.DatasheetError, match="unloaded_crossing"):
+        datasheet.crossing_figures(str(tmp_path))

@@ -128,31 +128,36 @@ def test_trace_refuses_a_short_file(tmp_path):
 
 # LIMIT STATE AT A HELD VOUT
 
+BENCH = characterise.limit_post.Ramps(1.5, 2.05, 1.65, 2.0)
+
+
 def limit_wave(trip):
     """The limit bench's slow rise with one stack net at half of vout and full rising at trip."""
-    bench = characterise.limit_post
-    time = np.linspace(0, bench.RISE2 + bench.HOLD, 20001)
-    start = bench.FALL1 + bench.HOLD
-    vout = np.where(time < start, bench.BOTTOM, np.minimum(bench.BOTTOM + bench.SLOW * (time - start), bench.TOP))
+    post = characterise.limit_post
+    time = np.linspace(0, BENCH.rise2 + post.HOLD, 20001)
+    start = BENCH.fall1 + post.HOLD
+    vout = np.where(time < start, BENCH.bottom, np.minimum(BENCH.bottom + post.SLOW * (time - start), BENCH.top))
     pin = np.full_like(time, 0.40)
     return {"time": time, "vin": pin, "full": np.where(vout > trip, pin, 0.0), "xlim.stack1": 0.5 * vout}
 
 
 @pytest.mark.parametrize("vout", [1.60, 1.73])
 def test_released_state_follows_the_slow_rise(vout):
-    state = {"upper": 1.7615, "wave": limit_wave(1.7615), "nets": ["xlim.stack1", "full"], "running": {}}
+    state = {"upper": 1.7615, "wave": limit_wave(1.7615), "nets": ["xlim.stack1", "full"], "running": {},
+             "ramps": BENCH}
     found = characterise.released(state, vout)
     assert found["xlim.stack1"] == pytest.approx(0.5 * vout, abs=2e-3)
     assert found["full"] == 0.0
 
 
 def test_released_state_below_the_bench_is_the_running_state():
-    state = {"upper": 1.7615, "wave": limit_wave(1.7615), "nets": ["xlim.stack1"], "running": {"xlim.stack1": 0.7}}
-    assert characterise.released(state, 1.40) == {"xlim.stack1": 0.7}
+    state = {"upper": 1.7615, "wave": limit_wave(1.7615), "nets": ["xlim.stack1"], "running": {"xlim.stack1": 0.7},
+             "ramps": BENCH}
+    assert characterise.released(state, BENCH.bottom - 0.10) == {"xlim.stack1": 0.7}
 
 
 def test_released_state_refuses_a_held_level():
-    state = {"upper": 1.7615, "wave": limit_wave(1.70), "nets": ["xlim.stack1"], "running": {}}
+    state = {"upper": 1.7615, "wave": limit_wave(1.70), "nets": ["xlim.stack1"], "running": {}, "ramps": BENCH}
     with pytest.raises(characterise.CharacterisationError):
         characterise.released(state, 1.75)
     with pytest.raises(characterise.CharacterisationError):
