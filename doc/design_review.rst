@@ -401,6 +401,13 @@ Review of the drawn core
      - Severity
      - Fix
      - Test or run, and result
+   * - S3
+     - At ss, 70 C with best-case passives the limit trips at 2.30 V and
+       unloaded vout peaks at 2.325 V.
+     - serious
+     - None kept after three attempts.
+     - make crossings: limit_upper_crossing and vout_max_unloaded_crossing,
+       out of reach.
    * - R20
      - The top stage latches whenever the store sits above what the input
        can reach: tt, unloaded, the source stepped from 0.60 to 0.40 V with

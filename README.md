@@ -7,8 +7,10 @@ from the rest of the chip. A four-stage cross-coupled pump with 14 pF MIM flying
 clocked by a current-starved ring oscillator, which a subthreshold beta-multiplier reference biases.
 A self-timed break-before-make drive sets the two pump phases, and a start-up hold keeps both plates
 low until the ring runs, with clamps that hold them at vss while the supply is too low for the drive.
-An output limit watches vout and closes the same hold above about 1.77 to 1.91 V, so vout stays
-below 2.0 V and the top stage cannot latch when the source weakens under a full store. The pump
+An output limit watches vout and closes the same hold above about 1.75 to 1.90 V at the sign-off
+corners, so there vout stays below 2.0 V and the top stage cannot latch when the source weakens
+under a full store. With slow transistors at 70 C and best-case passives the threshold rises to
+2.30 V and unloaded vout to 2.33 V, which is listed as out of reach (doc/crossings.md). The pump
 core is drawn (layout/malup_core.py) and every row simulates its extracted netlist.
 
 ```
@@ -64,6 +66,8 @@ limit cycles.
 | Output limit, hysteresis (own rows) | at least 10 mV | 25.3 to 45.0 mV | ff_hot 0.35 V | limit bench, schematic | met |
 | Output limit, own current (own row) | at most 5 nA | 2.1 to 15.3 nA | ff_hot 0.60 V | limit bench, schematic | out of reach at ff_hot |
 | Highest vout, unloaded, 0.60 V (own row) | at most 2.0 V | 1.823 to 1.941 V | ff_hot | macro, extracted core | met |
+| Output limit, upper threshold at the crossing corners (own row, `make crossings`) | 1.35 to 1.95 V | 1.371 to 2.297 V | ss_hot 0.60 V | limit bench, schematic | out of reach at ss_hot |
+| Highest vout, unloaded, 0.60 V, at ss_hot (own row, `make crossings`) | at most 2.0 V | 2.325 V | ss_hot | macro, extracted core | out of reach |
 | Pin current after a weaker source or a dropout under a full store (own rows) | at most 2 uA | 0.05 to 1.16 uA; 4.70 uA after the step to 0.35 V at ff_hot | ff_hot | macro, extracted core | out of reach at ff_hot |
 | Core device voltages over start-up, restart and return (own rows) | gate 1.65 V, drain to source 2.0 V | at most 0.96 V and 0.96 V | tt, return step, stage 1 | macro, extracted core | met |
 | Core Vout at 80 kHz, 0.40 V, 200 nA (core_vout) | at least 1.10 V | 1.364 to 1.584 V | ss_cold | core alone, extracted | met |
@@ -86,8 +90,9 @@ The limit's release follows the lower threshold by 15 to 26 us. After a dropout 
 gate reaches 46% of the pin at ss_cold, 67% at tt and 81% at ff_hot while the drive holds the plates.
 The drawn core covers 103,729 um2 (doc/core_layout.png, made by `make core-picture`). The whole
 .ci/run took 888 s of wall time and 81.9 CPU-minutes on 8 cores, inside the 120 CPU-minute budget;
-doc/bench_times.md gives every bench of that run, and start-up takes 32 of them. `make crossings`
-has not been rerun with the output limit; doc/crossings.md still gives the run on commit 63359dc.
+doc/bench_times.md gives every bench of that run, and start-up takes 32 of them. The two crossing
+rows come from `make crossings` on commit 528b1d6 (doc/crossings.md), which runs every
+block's shortest bench, the output limit and the unloaded macro at the crossing corners outside CI.
 The rows that still miss, and every part not built yet, are listed in signoff/pending with their
 figures; `make test` prints that list.
 
@@ -125,7 +130,7 @@ makes a Python venv from requirements.txt on first use.
 | `make sim BENCH=startup CORNER=ss_cold` | one bench at one corner |
 | `make phase-gap` | the phase-gap sweep of the pump bench at tt, written to doc/phase_gap.md |
 | `make well-bias` | the A/B record of the pump's well tie, written to doc/well_bias.md |
-| `make crossings` | the crossing corners, mismatch ends and 10 ms ramp outside CI, written to doc/crossings.md |
+| `make crossings` | the crossing corners (oscillator, core, output limit and the unloaded macro), mismatch ends and 10 ms ramp outside CI, written to doc/crossings.md |
 | `make bench-times` | the run time of every bench of the last sign-off run, written to doc/bench_times.md |
 | `make settle` | long runs outside CI that rewrite the settled-start table benches/steady_state_table.inc for the loaded convert points (about 15 to 35 CPU-minutes a point) |
 | `make model` | the real-number model model/malup.sv with its runner and its self-checking bench, built by Verilator into build/model/ |

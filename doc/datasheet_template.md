@@ -10,8 +10,9 @@ from the input pin, so the macro starts with no help from the rest of the chip. 
 beta-multiplier reference biases a current-starved five-stage ring, a self-timed break-before-make
 drive sets the two pump phases, and a four-stage cross-coupled pump with 14 pF MIM flying
 capacitors lifts the pin to vout. An output limit holds the drive while vout is above its upper
-threshold and releases it below its lower one, so that unloaded the macro runs in a skip mode and
-vout stays below 2.0 V. There is no trim and no logic beyond the drive and the limit, which run from
+threshold and releases it below its lower one, so that unloaded the macro runs in a skip mode. At
+the sign-off corners unloaded vout stays below 2.0 V, but with slow transistors at 70 C and
+best-case passives it rises to about 2.3 V (see Output limit). There is no trim and no logic beyond the drive and the limit, which run from
 0.35 V, below the range of the kit's 1.2 V standard cells; so the macro has no RTL, no OpenROAD
 flow and no logic fault, and every figure is untrimmed.
 
@@ -38,7 +39,7 @@ flow and no logic fault, and every figure is untrimmed.
 | Pin | Direction | Range | Notes |
 |---|---|---|---|
 | vin | supply in | 0.35 to 0.60 V open-circuit source behind 20 kohm | feeds every block; 70 pF of reservoir in the core |
-| vout | out | up to the output limit's upper threshold, below 2.0 V | rated for 100 pF and 0 to 1 uA of load |
+| vout | out | up to the output limit's upper threshold, below 2.0 V at the sign-off corners and up to 2.33 V at ss, 70 C, passives at bcs | rated for 100 pF and 0 to 1 uA of load |
 | vss | ground | 0 V | p-substrate, every NMOS bulk |
 
 ## Specification figures
@@ -94,6 +95,24 @@ at 0.60 V from the convert bench:
 {limit_table}
 
 {vout_max_table}
+
+The limit's threshold is the voltage of two long diode-connected PMOS and a comparator PMOS at a
+third of the reference current. It rises with slow PMOS thresholds, with temperature, and with the
+reference current, which best-case rhigh raises. The sign-off corners pair slow with cold and fast
+with hot, where these partly cancel. At the two crossing corners they add: ss at 70 C with the
+passives at bcs (ss_hot) and ff at 0 C with the passives at wcs (ff_cold). There the limit bench
+and the unloaded macro at 0.60 V give (`make crossings` on commit 528b1d6, doc/crossings.md, limit
+schematic, macro with the extracted core, the unloaded point run for 400 us from 1.70 V):
+
+{crossing_limit_table}
+
+{crossing_vout_table}
+
+At ss_hot the upper threshold exceeds the 1.95 V of limit_upper and unloaded vout exceeds 2.0 V,
+where a stage-4 NMOS drain stands above the NMOS drain breakdown of at least 2.0 V quoted under
+Device voltages. Three recorded attempts (doc/attempts/limit_crossing_*) found no bias of this
+stack that keeps ss_hot under 1.95 V while the threshold stays above the running vout at tt
+(1.740 V) and ff_hot (1.659 V), so both crossing rows stay open as out of reach.
 
 ## Device voltages
 

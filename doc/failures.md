@@ -429,6 +429,16 @@ truncation error already holds the step near 85 ns, and each edge takes about 19
 10 ns. t_vout_us moved from 305.067 to 305.142 us and t_osc_us from 64.847 to 64.840 us (one-off
 start-up runs at tt, 0.40 V, 100 nA, extracted core). Not kept.
 
+**Wider limit ramp in every run.** With vout ramped from 1.2 to 2.6 V, and the settling ramp from
+1.3 to 2.45 V, the limit deck runs 14 ms in place of 5 ms and took 76 CPU-s at tt, 0.35 V with its
+200 ns maximum step, against 18 s. Longer steps stopped with a timestep too small at node vin on a
+falling ramp as the limit released. A 1 us step stopped at ss_hot, 0.60 V and ff_cold, 0.35 V,
+and with 70 pF added on the pin in 5 of 20 mismatch samples at tt and ff_hot, 0.40 V. A 500 ns step
+stopped at tt, 0.40 V, and with the 70 pF in one of ten samples there (one-off limit runs,
+schematic). The ramp's levels are
+therefore parameters that the deck prints for the post script. The sign-off runs keep 1.5 to
+2.05 V at 200 ns and read as before, and the crossing runs set 1.2 to 2.6 V.
+
 **KLU on the benches with an operating point.** Device evaluation takes about 91% of the CPU time
 (oscillator bench at tt, 0.40 V, 200 nA: 36.6 of 40.0 s in matrix load), so the linear solver
 can save little. In runs side by side KLU saved 1.4% on the oscillator bench at ff_hot, 0.40 V,
@@ -559,3 +569,30 @@ ten samples the upper threshold now reads 1.888 to 1.919 V at ff_hot, 0.60 V and
 ff_hot, 0.40 V, the hysteresis stays at 23.4 mV or more and the current within 1 pA of the previous
 cell (one-off limit runs, schematic). The reference current's share, about 11 mV of sigma at ff_hot,
 comes from outside the cell and remains. The layout must draw each segment on its own active strip.
+
+## Output limit at the crossing corners
+
+**Threshold at 2.30 V at ss, 70 C with best-case passives.** The limit bench ramped vout only to
+2.05 V, so a higher threshold gave an error rather than a figure, and the crossing record was made
+before the limit existed. With the ramp carried to 2.6 V the upper threshold reads 2.246 and
+2.297 V at ss_hot (Vin 0.35 and 0.60 V) and 1.371 and 1.396 V at ff_cold, and the unloaded macro at
+0.60 V peaks at 2.325 V at ss_hot (make crossings, limit schematic, macro with the extracted core).
+The threshold is the drop of the PMOS stack at 0.31 Iref. It rises with slow PMOS thresholds and
+with temperature, and Iref rises with best-case rhigh, so at the crossing corners, where these add,
+the threshold spans 1.37 to 2.30 V against 1.75 to 1.90 V at the sign-off corners. At a fixed
+current the two stack diodes alone spread by 0.355 V between ss and ff at 70 C, and the threshold
+must stay above the running vout at tt (1.740 V) and ff_hot (1.659 V) yet under 1.95 V at ss_hot,
+which leaves about 0.26 V. Three attempts (doc/attempts/limit_crossing_*) did not close it: the
+stack without the comparator's threshold, an ideal bias that does not follow rhigh, and a sink that
+follows the NMOS threshold. The cell is unchanged, and both crossing rows are listed as out of
+reach. A threshold this tight over the crossings needs a reference whose voltage does not follow
+the MOS thresholds.
+
+**Oscillator bench above the threshold at ff, 0 C.** At ff_cold and 0.35 V the oscillator bench
+starts vout at 1.69 V, which is above the limit's threshold there (1.371 V), so the limit held the
+drive, no plate switched, and every oscillator row of the crossing run read as not measured (make
+crossings). The deck now puts its start ceiling vtop on a node, so that a run can set it, and that
+crossing run starts vout at 1.25 V. Started there, the pump charges vout harder than from the
+sign-off start, and at ss_hot, 0.35 V, 200 nA a start at 1.20 V read a plate swing of 91.9% against
+97.2% from the sign-off start (one-off oscillator runs, extracted core), so only the ff_cold run
+starts lower.
