@@ -1,17 +1,19 @@
 # MALUP
 
 MALUP is a self-clocked charge-pump up-converter hard macro for IHP SG13G2. It takes 0.35 to 0.60 V
-from an on-body harvester behind 20 kohm and lifts it to more than 1.2 V for a few hundred nanoamperes
-of load. Everything, the clock included, runs from the input pin, so the macro starts with no help
-from the rest of the chip. A four-stage cross-coupled pump with 14 pF MIM flying capacitors is
-clocked by a current-starved ring oscillator, which a subthreshold beta-multiplier reference biases.
-A self-timed break-before-make drive sets the two pump phases, and a start-up hold keeps both plates
-low until the ring runs, with clamps that hold them at vss while the supply is too low for the drive.
-An output limit watches vout and closes the same hold above about 1.75 to 1.90 V at the sign-off
+from an on-body harvester behind 20 kohm and lifts it to more than 1.2 V for loads up to 200 nA.
+Everything, the clock included, runs from the input pin, so the macro starts with no help from the
+rest of the chip. A four-stage cross-coupled pump with 14 pF MIM flying capacitors is clocked by a
+current-starved ring oscillator, which a subthreshold beta-multiplier reference biases. A self-timed
+break-before-make drive sets the two pump phases, and a start-up hold keeps both plates low until
+the ring runs, with clamps that hold them at vss while the supply is too low for the drive. An
+output limit watches vout and closes the same hold above about 1.75 to 1.90 V at the sign-off
 corners, so there vout stays below 2.0 V and the top stage cannot latch when the source weakens
-under a full store. With slow transistors at 70 C and best-case passives the threshold rises to
-2.30 V and unloaded vout to 2.33 V, which is listed as out of reach (doc/crossings.md). The pump
-core is drawn (layout/malup_core.py) and every row simulates its extracted netlist.
+under a full store. The threshold, and with it the light-load vout, moves at the crossing corners
+(doc/crossings.md). With fast transistors at 0 C and worst-case passives it falls to 1.37 to 1.40 V,
+so a lightly loaded vout settles well below the sign-off range. With slow transistors at 70 C and
+best-case passives it rises to 2.30 V and unloaded vout to 2.33 V, which is listed as out of reach.
+The pump core is drawn (layout/malup_core.py) and every row simulates its extracted netlist.
 
 ```
  vin ──────┬────────────────┬──────────────────┬───────────────────┐

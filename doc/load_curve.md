@@ -11,6 +11,10 @@ Stopped is the share of time with the pin below the lowest pin that the model be
 (0.25 to 0.30 V), where the model stops the clock: such a point lies outside the model's range,
 and its vout is no prediction of the macro's.
 
+The model is compared with the transistors only at Vin 0.40 V and 200 nA (model_agreement). On
+transistors at tt and 0.40 V a 1 uA load collapses vout, so above 200 nA these curves overstate
+the pump, and the macro is rated for 0 to 200 nA.
+
 | Corner | Vin (V) | Load (nA) | Vout (V) | Efficiency (%) | Pin power (nW) | Held (%) | Stopped (%) | Drift (mV) |
 |---|---|---|---|---|---|---|---|---|
 | tt | 0.35 | 0 | 1.693 | 0.0 | 167 | 0 | 0 | +0.000 |
