@@ -98,13 +98,14 @@ block's shortest bench, the output limit and the unloaded macro at the crossing 
 The rows that still miss, and every part not built yet, are listed in signoff/pending with their
 figures; `make test` prints that list.
 
-The datasheet (doc/datasheet.md, made by benches/datasheet.py) gives every row from the later
-clean-clone .ci/run of commit ea65ca2, after the output limit's stack diodes were split into four
-segments each (rows above marked with that run come from it). That run ended with exit 0, malup
-SIGNOFF OPEN on the four out-of-reach rows only and malup_core SIGNOFF PASS, in 2095 s of wall time
-and 178.1 CPU-minutes on 8 cores. That is over the 120 CPU-minute budget, because this machine now
-runs the same benches 1.3 to 2 times slower than in the d724ad8 run; the overrun is listed in
-signoff/pending.
+The datasheet (doc/datasheet.md, made by benches/datasheet.py) gives every row from the clean-clone
+.ci/run of commit 99a5d1d, whose cells are those of commit ea65ca2, after the output limit's stack
+diodes were split into four segments each (rows above marked with commit ea65ca2 read the same in
+both runs), and the limit's crossing figures from doc/crossings.md. That run ended with exit 0,
+malup SIGNOFF OPEN on the four out-of-reach rows only and malup_core SIGNOFF PASS, in 2355 s of wall
+time and 217.5 CPU-minutes on 8 cores. That is over the 120 CPU-minute budget. With the same decks
+each bench's runs took about twice their time in the d724ad8 run (start-up 74 against 32 minutes,
+oscillator 31 against 13, limit 8.7 against 4), and the overrun is listed in signoff/pending.
 
 Two planted circuit faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies
 to a copy of the project. With the ring's five PMOS starve devices drawn at four times their ratio
@@ -112,9 +113,10 @@ to the bias diode, the clock at ff_hot, 0.40 V, 200 nA runs at 838.7 kHz and
 oscillator_frequency_fast (the clock row's fast corner alone, one run) fails. With every flying
 capacitor unit drawn at half its side, a quarter of its area, the core's vout at 80 kHz falls to
 0.255 to 0.549 V and core_vout fails, and the model bench on that copy fits a stage resistance four
-times higher at tt (doc/model_fault.md). Both are from the run of commit ea65ca2. `signoff run
---release` has not been tried yet, because signoff/pending still holds rows that are not out of
-reach (review_r13, review_r24, review_runs, the CPU budget and a tool item).
+times higher at tt (doc/model_fault.md). The two faults' figures read the same in the runs of
+commits ea65ca2 and 99a5d1d, and the model bench's record under the capacitor fault is from commit
+ea65ca2. `signoff run --release` has not been tried yet, because signoff/pending still holds rows
+that are not out of reach (review_r13, review_r24, review_runs, the CPU budget and a tool item).
 
 ## Set-up and use
 
