@@ -11,7 +11,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GDS := build/gds/malup_core.gds
 EXTRACTED := build/magic/malup_core.spice
 JOINED := build/extracted/malup_core_joined.spice
-DRAW := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py
+# The kit's PCell library writes each preprocessed module to the temporary folder under a fixed
+# name (via_stack_code_pre.py) and deletes it after loading, so two drawings at once (signoff
+# builds its faults side by side) take each other's file; each drawing gets a folder of its own.
+DRAW = mkdir -p build/tmp && tmp=$$(mktemp -d $(CURDIR)/build/tmp/draw.XXXXXX) && \
+  TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/malup_core.py && \
+  rm -rf $$tmp
 
 MODEL := build/model/malup_run
 MODEL_BENCH := build/model/malup_bench

@@ -596,3 +596,14 @@ crossing run starts vout at 1.25 V. Started there, the pump charges vout harder 
 sign-off start, and at ss_hot, 0.35 V, 200 nA a start at 1.20 V read a plate swing of 91.9% against
 97.2% from the sign-off start (one-off oscillator runs, extracted core), so only the ff_cold run
 starts lower.
+
+## Drawing the core twice at once
+
+**Fault build lost the kit's via module.** A .ci/run failed with malup_core SIGNOFF FAIL: the
+build of the pump_capacitors fault stopped in the kit's PCell library with "No such file or
+directory: /tmp/via_stack_code_pre.py", so the fault was not built and counted as no catch. The
+library writes each preprocessed module to the temporary folder under a fixed name and deletes it
+once loaded, and signoff builds its two faults side by side, so one drawing deleted the other's
+file. Six drawings started at once in separate copies failed 5 times in 12 with the old command.
+make's drawing command now gives each drawing a temporary folder of its own under build/tmp, and 18
+such drawings, six at a time, all ended without error.
