@@ -9,13 +9,18 @@ RECORD = os.path.join(ROOT, "doc", "bench_times.md")
 
 
 def seconds(folder):
-    """Run time of one ngspice run: from its deck being written to its log's last line."""
-    deck, log = os.path.join(folder, "run.sp"), os.path.join(folder, "run.log")
-    if not (os.path.isfile(deck) and os.path.isfile(log)):
-        raise RuntimeError(f"{folder} has no run.sp or run.log")
-    elapsed = os.path.getmtime(log) - os.path.getmtime(deck)
+    """Run time of one run: from its deck being written to its ngspice log's last line, or for a
+    command bench (the model bench, whose command runs its ngspice runs one after another) from
+    its command being written to its log's last line."""
+    for start, end in (("run.sp", "run.log"), ("command.log.cmd", "command.log")):
+        first, last = os.path.join(folder, start), os.path.join(folder, end)
+        if os.path.isfile(first) or os.path.isfile(last):
+            break
+    if not (os.path.isfile(first) and os.path.isfile(last)):
+        raise RuntimeError(f"{folder} has neither run.sp and run.log nor command.log.cmd and command.log")
+    elapsed = os.path.getmtime(last) - os.path.getmtime(first)
     if elapsed <= 0:
-        raise RuntimeError(f"{folder}: the log is not newer than the deck")
+        raise RuntimeError(f"{folder}: the log is not newer than the deck or command")
     return elapsed
 
 
@@ -31,8 +36,9 @@ def main(runs=RUNS, destination=RECORD):
         "",
         "Made by `make bench-times` (benches/bench_times.py) from the file times of each run of the last",
         "`signoff run signoff/malup.toml`: the time from its deck being written to the last line of its",
-        "ngspice log. Each run has one thread, and the whole run kept about seven of the eight cores",
-        "busy, so these are close to the CPU seconds and no less.",
+        "ngspice log, and for the model bench from its command being written to the last line of its",
+        "log (its ngspice runs go one after another). Each run has one thread, and the whole run kept",
+        "about seven of the eight cores busy, so these are close to the CPU seconds and no less.",
         "",
         "| Bench | Runs | Seconds at tt, nominal | Longest run (s) | Where | All runs (min) |",
         "|---|---|---|---|---|---|",

@@ -69,7 +69,9 @@ not yet built says so.
      - .ci/run prints the wall time of each sign-off run; each bench's CPU
        time is in doc/bench_times.md. The clean-clone .ci/run of commit
        d724ad8 took 888 s of wall time and 81.9 CPU-minutes on 8 cores
-       (see R16), about 41 minutes of wall time on 2 cores.
+       (see R16); that of commit 671bff8, with the model bench and the
+       segmented limit stack, 2121 s and 189.3 CPU-minutes, over the budget
+       (listed as open).
    * - R6
      - At start-up the pump pulls the pin to 0.22 to 0.34 V, below what a
        beta multiplier needs at ss_cold; the clock stops and Vout falls.
@@ -288,7 +290,7 @@ run in the last column.
        five digits; start-up also stops where vout passes 0.9 V and the
        oscillator bench runs 38 us. The clean-clone .ci/run of commit d724ad8 took
        888 s and 81.9 CPU-minutes; doc/bench_times.md gives each bench of
-       that run.
+       the clean-clone .ci/run of commit 671bff8.
    * - R17
      - Convert does not settle at ss_cold.
      - minor

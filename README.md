@@ -90,9 +90,7 @@ at tt and 0.40 V, because at each hold both plates fall and stage 4's PMOS retur
 into its flying capacitor; a one-off 1 ms run of that point gives 194.6 nW over 20 limit cycles.
 The limit's release follows the lower threshold by 15 to 26 us. After a dropout the plate clamps'
 gate reaches 46% of the pin at ss_cold, 67% at tt and 81% at ff_hot while the drive holds the plates.
-The drawn core covers 103,729 um2 (doc/core_layout.png, made by `make core-picture`). The whole
-.ci/run took 888 s of wall time and 81.9 CPU-minutes on 8 cores, inside the 120 CPU-minute budget;
-doc/bench_times.md gives every bench of that run, and start-up takes 32 of them. The two crossing
+The drawn core covers 103,729 um2 (doc/core_layout.png, made by `make core-picture`). The two crossing
 rows come from `make crossings` on commit 528b1d6 (doc/crossings.md), which runs every
 block's shortest bench, the output limit and the unloaded macro at the crossing corners outside CI.
 The rows that still miss, and every part not built yet, are listed in signoff/pending with their
@@ -102,10 +100,11 @@ The datasheet (doc/datasheet.md, made by benches/datasheet.py) gives every row f
 .ci/run of commit 99a5d1d, whose cells are those of commit ea65ca2, after the output limit's stack
 diodes were split into four segments each (rows above marked with commit ea65ca2 read the same in
 both runs), and the limit's crossing figures from doc/crossings.md. That run ended with exit 0,
-malup SIGNOFF OPEN on the four out-of-reach rows only and malup_core SIGNOFF PASS, in 2355 s of wall
-time and 217.5 CPU-minutes on 8 cores. That is over the 120 CPU-minute budget. With the same decks
-each bench's runs took about twice their time in the d724ad8 run (start-up 74 against 32 minutes,
-oscillator 31 against 13, limit 8.7 against 4), and the overrun is listed in signoff/pending.
+malup SIGNOFF OPEN on the four out-of-reach rows only and malup_core SIGNOFF PASS. The newest
+clean-clone .ci/run, of commit 671bff8 (same cells and decks), read the same verdicts in 2121 s of
+wall time and 189.3 CPU-minutes on 8 cores. That is over the 120 CPU-minute budget, and the overrun
+is listed in signoff/pending; doc/bench_times.md gives every bench of that run, start-up 60 minutes
+of it, the oscillator 26, the return bench 25 and the model bench 21.
 
 Two planted circuit faults are [[fault]] entries, each a patch in tests/faults/ that signoff applies
 to a copy of the project. With the ring's five PMOS starve devices drawn at four times their ratio

@@ -447,6 +447,11 @@ gmin stepping after a singular matrix at xdut.xdrv.s2, where the default solver 
 once (one-off oscillator runs, extracted core). It is kept only on the start-up bench, which starts
 from uic and saved 3.8% there.
 
+**Bench times stopped at the model bench.** make bench-times read each run's time from its run.sp
+and run.log, and stopped at the model bench, a command bench whose folders hold command.log.cmd and
+command.log instead, so doc/bench_times.md kept an older run. It now times a command bench from its
+command to its log's last line, which is its CPU time, since its ngspice runs go one after another.
+
 ## Joined core netlist
 
 **Magic's netlist through the macro's configuration.** Once signoff/malup.toml names the joined
