@@ -57,11 +57,11 @@ cfull full 0 5f
 + v(xlim.mirror4) v(xlim.mirror5) v(xlim.mirror6) v(xlim.mirror7) v(xlim.mirror8) v(xlim.mirror9)
 + v(xlim.mirror10) v(xlim.mirror11) v(xlim.mirror12) v(xlim.mirror13) v(xlim.mirror14)
 + v(xlim.mirror15) v(xlim.ref) v(xlim.tail) v(xlim.junction) v(xlim.refdiode1) v(xlim.refdiode2)
-+ v(xlim.refdiode3) v(xlim.hyst) v(xlim.hyst1) v(xlim.hyst2) v(xlim.hyst3) v(xlim.hyst4)
-+ v(xlim.hyst5) v(xlim.hyst6) v(xlim.hyst7) v(xlim.div5) v(xlim.div4) v(xlim.div2) v(xlim.div1)
-+ v(xlim.mirrorout) v(xlim.sense) v(xlim.pbias) v(xlim.bias1) v(xlim.bias2) v(xlim.bias3)
-+ v(xlim.bias4) v(xlim.bias5) v(xlim.bias6) v(xlim.bias7) v(xlim.fullb) v(xlim.schmitt)
-+ v(xlim.outtop)
++ v(xlim.refdiode3) v(xlim.sense) v(xlim.hyst) v(xlim.hyst1) v(xlim.hyst2) v(xlim.hyst3)
++ v(xlim.hyst4) v(xlim.hyst5) v(xlim.hyst6) v(xlim.hyst7) v(xlim.hyst8) v(xlim.hyst9) v(xlim.hyst10)
++ v(xlim.hyst11) v(xlim.div5) v(xlim.div4) v(xlim.div2) v(xlim.div1) v(xlim.mirrorout) v(xlim.pbias)
++ v(xlim.bias1) v(xlim.bias2) v(xlim.bias3) v(xlim.bias4) v(xlim.bias5) v(xlim.bias6) v(xlim.bias7)
++ v(xlim.firstbias) v(xlim.fullb) v(xlim.outtop)
 .tran 100n {ramp + 80u} 0 200n
 
 .control
@@ -70,6 +70,6 @@ let ivin = i(vmeterin)
 let ivout = i(vmeterout)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.dat vin vout full ibias ivin ivout bottom top near far xlim.mirror xlim.div3 xlim.mirrortop xlim.mirror1 xlim.mirror2 xlim.mirror3 xlim.mirror4 xlim.mirror5 xlim.mirror6 xlim.mirror7 xlim.mirror8 xlim.mirror9 xlim.mirror10 xlim.mirror11 xlim.mirror12 xlim.mirror13 xlim.mirror14 xlim.mirror15 xlim.ref xlim.tail xlim.junction xlim.refdiode1 xlim.refdiode2 xlim.refdiode3 xlim.hyst xlim.hyst1 xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.hyst5 xlim.hyst6 xlim.hyst7 xlim.div5 xlim.div4 xlim.div2 xlim.div1 xlim.mirrorout xlim.sense xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.fullb xlim.schmitt xlim.outtop
+wrdata limit.dat vin vout full ibias ivin ivout bottom top near far xlim.mirror xlim.div3 xlim.mirrortop xlim.mirror1 xlim.mirror2 xlim.mirror3 xlim.mirror4 xlim.mirror5 xlim.mirror6 xlim.mirror7 xlim.mirror8 xlim.mirror9 xlim.mirror10 xlim.mirror11 xlim.mirror12 xlim.mirror13 xlim.mirror14 xlim.mirror15 xlim.ref xlim.tail xlim.junction xlim.refdiode1 xlim.refdiode2 xlim.refdiode3 xlim.sense xlim.hyst xlim.hyst1 xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.hyst5 xlim.hyst6 xlim.hyst7 xlim.hyst8 xlim.hyst9 xlim.hyst10 xlim.hyst11 xlim.div5 xlim.div4 xlim.div2 xlim.div1 xlim.mirrorout xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.firstbias xlim.fullb xlim.outtop
 .endc
 .end
