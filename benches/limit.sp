@@ -53,15 +53,11 @@ xlim limin limout ibias full 0 malup_lim
 cfull full 0 5f
 
 .save v(vin) v(vout) v(full) v(ibias) i(vmeterin) i(vmeterout) v(bottom) v(top) v(near) v(far)
-+ v(xlim.mirror) v(xlim.div3) v(xlim.mirrortop) v(xlim.mirror1) v(xlim.mirror2) v(xlim.mirror3)
-+ v(xlim.mirror4) v(xlim.mirror5) v(xlim.mirror6) v(xlim.mirror7) v(xlim.mirror8) v(xlim.mirror9)
-+ v(xlim.mirror10) v(xlim.mirror11) v(xlim.mirror12) v(xlim.mirror13) v(xlim.mirror14)
-+ v(xlim.mirror15) v(xlim.ref) v(xlim.tail) v(xlim.junction) v(xlim.refdiode1) v(xlim.refdiode2)
-+ v(xlim.refdiode3) v(xlim.sense) v(xlim.hyst) v(xlim.hyst1) v(xlim.hyst2) v(xlim.hyst3)
-+ v(xlim.hyst4) v(xlim.hyst5) v(xlim.hyst6) v(xlim.hyst7) v(xlim.hyst8) v(xlim.hyst9) v(xlim.hyst10)
-+ v(xlim.hyst11) v(xlim.div5) v(xlim.div4) v(xlim.div2) v(xlim.div1) v(xlim.mirrorout) v(xlim.pbias)
-+ v(xlim.bias1) v(xlim.bias2) v(xlim.bias3) v(xlim.bias4) v(xlim.bias5) v(xlim.bias6) v(xlim.bias7)
-+ v(xlim.firstbias) v(xlim.fullb) v(xlim.outtop)
++ v(xlim.upper1) v(xlim.upper2) v(xlim.upper3) v(xlim.stack1) v(xlim.lower1) v(xlim.lower2) v(xlim.lower3)
++ v(xlim.stack2) v(xlim.sense) v(xlim.sink1) v(xlim.sink2) v(xlim.sink3) v(xlim.hyst) v(xlim.hyst2)
++ v(xlim.hyst3) v(xlim.hyst4) v(xlim.pbias) v(xlim.bias1) v(xlim.bias2) v(xlim.bias3) v(xlim.bias4) v(xlim.bias5)
++ v(xlim.bias6) v(xlim.bias7) v(xlim.bias8) v(xlim.bias9) v(xlim.bias10) v(xlim.bias11) v(xlim.bias12)
++ v(xlim.bias13) v(xlim.bias14) v(xlim.bias15) v(xlim.fullb) v(xlim.first1) v(xlim.first2) v(xlim.outtop) v(xlim.schmitt)
 .tran 100n {ramp + 80u} 0 200n
 
 .control
@@ -70,6 +66,6 @@ let ivin = i(vmeterin)
 let ivout = i(vmeterout)
 set wr_singlescale
 set wr_vecnames
-wrdata limit.dat vin vout full ibias ivin ivout bottom top near far xlim.mirror xlim.div3 xlim.mirrortop xlim.mirror1 xlim.mirror2 xlim.mirror3 xlim.mirror4 xlim.mirror5 xlim.mirror6 xlim.mirror7 xlim.mirror8 xlim.mirror9 xlim.mirror10 xlim.mirror11 xlim.mirror12 xlim.mirror13 xlim.mirror14 xlim.mirror15 xlim.ref xlim.tail xlim.junction xlim.refdiode1 xlim.refdiode2 xlim.refdiode3 xlim.sense xlim.hyst xlim.hyst1 xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.hyst5 xlim.hyst6 xlim.hyst7 xlim.hyst8 xlim.hyst9 xlim.hyst10 xlim.hyst11 xlim.div5 xlim.div4 xlim.div2 xlim.div1 xlim.mirrorout xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.firstbias xlim.fullb xlim.outtop
+wrdata limit.dat vin vout full ibias ivin ivout bottom top near far xlim.upper1 xlim.upper2 xlim.upper3 xlim.stack1 xlim.lower1 xlim.lower2 xlim.lower3 xlim.stack2 xlim.sense xlim.sink1 xlim.sink2 xlim.sink3 xlim.hyst xlim.hyst2 xlim.hyst3 xlim.hyst4 xlim.pbias xlim.bias1 xlim.bias2 xlim.bias3 xlim.bias4 xlim.bias5 xlim.bias6 xlim.bias7 xlim.bias8 xlim.bias9 xlim.bias10 xlim.bias11 xlim.bias12 xlim.bias13 xlim.bias14 xlim.bias15 xlim.fullb xlim.first1 xlim.first2 xlim.outtop xlim.schmitt
 .endc
 .end

@@ -407,7 +407,7 @@ Review of the drawn core
      - At ss, 70 C with best-case passives the limit trips at 2.30 V and
        unloaded vout peaks at 2.325 V.
      - serious
-     - None kept after three attempts.
+     - None kept after four attempts.
      - make crossings: limit_upper_crossing and vout_max_unloaded_crossing,
        out of reach.
    * - R20

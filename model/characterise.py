@@ -259,8 +259,8 @@ def limit(folder):
 
 def released(limit_state, vout):
     """The limit's nets on the bench's slow rise where it passes vout, below the upper threshold.
-    The divider's taps follow a step of vout only through diodes of a few picoamperes at ss, 0 C, so
-    a run that starts them from another level holds a wrong ratio for milliseconds."""
+    The stack's long segments take tens of microseconds to follow a step of vout, so a run that
+    starts them from another level trips the limit before they settle."""
     bench = limit_state["ramps"]
     if vout <= bench.bottom:
         return limit_state["running"]

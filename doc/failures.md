@@ -593,6 +593,20 @@ follows the NMOS threshold. The cell is unchanged, and both crossing rows are li
 reach. A threshold this tight over the crossings needs a reference whose voltage does not follow
 the MOS thresholds.
 
+**Junction reference, fourth attempt.** One long PMOS diode above a forward junction (a PMOS drain
+and source in a well on vss) at 1.25/8 Iref, compared on a PMOS pair with two thirds of vout from
+six equal PMOS diodes and MIM capacitors, held the upper threshold at 1.680 to 1.907 V over the
+sign-off corners and 1.652 to 1.882 V at the crossing corners, and unloaded vout under 1.972 V
+(clean-clone .ci/run and make crossings of commit 93d029f). The comparator carries about a
+nanoampere, as much as an LV NMOS leaks at ff, 70 C with its gate at vss, and every short device on
+its output failed there first: a clamp from sense to the pin (0.9 nA, the threshold 60 mV low), a
+0.15 by 2 um pull-down (4.4 nA, fullb low below the threshold), mirror loads of W/L 0.125 (all of
+the pair's current) and a hysteresis switch gated by full (6 mV of hysteresis). With long devices
+it tripped 5 to 15 us and released 23 to 79 us late, and the macro then missed input_power_unloaded
+(579 nW at tt), return_dropout (3.12 uA at tt) and the oscillator bench at tt, 0.60 V, where the
+limit held the drive from a 0.75 V start. The cell went back to the stack
+(doc/attempts/limit_crossing_4_junction_reference.md).
+
 **Oscillator bench above the threshold at ff, 0 C.** At ff_cold and 0.35 V the oscillator bench
 starts vout at 1.69 V, which is above the limit's threshold there (1.371 V), so the limit held the
 drive, no plate switched, and every oscillator row of the crossing run read as not measured (make
