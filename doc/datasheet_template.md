@@ -116,9 +116,11 @@ corners, so there the skip mode holds a lightly loaded vout near 1.4 V (no conve
 ff_cold). At ss_hot the upper threshold exceeds the 1.95 V of limit_upper, and unloaded vout rises
 above the 2.0 V of vout_max_unloaded, which is also the NMOS drain breakdown quoted under Device
 voltages. The device-voltage rows were not run at the crossing corners. Three recorded attempts
-(doc/attempts/limit_crossing_*) found no bias of this stack that keeps ss_hot under 1.95 V while the
-threshold stays above the running vout at tt (1.740 V) and ff_hot (1.659 V), so both crossing rows
-stay open as out of reach.
+(doc/attempts/limit_crossing_1 to _3) found no bias of this stack that keeps ss_hot under 1.95 V
+while the threshold stays above the running vout at tt (1.740 V) and ff_hot (1.659 V). A fourth
+(limit_crossing_4), a junction reference compared with two thirds of vout, held the threshold
+inside its rows at every corner run, but its nanoampere comparator cost the macro other rows, so
+both crossing rows stay open as out of reach.
 
 ## Device voltages
 

@@ -587,7 +587,7 @@ with temperature, and Iref rises with best-case rhigh, so at the crossing corner
 the threshold spans 1.37 to 2.30 V against 1.75 to 1.90 V at the sign-off corners. At a fixed
 current the two stack diodes alone spread by 0.355 V between ss and ff at 70 C, and the threshold
 must stay above the running vout at tt (1.740 V) and ff_hot (1.659 V) yet under 1.95 V at ss_hot,
-which leaves about 0.26 V. Three attempts (doc/attempts/limit_crossing_*) did not close it: the
+which leaves about 0.26 V. Three attempts (doc/attempts/limit_crossing_1 to _3) did not close it: the
 stack without the comparator's threshold, an ideal bias that does not follow rhigh, and a sink that
 follows the NMOS threshold. The cell is unchanged, and both crossing rows are listed as out of
 reach. A threshold this tight over the crossings needs a reference whose voltage does not follow
