@@ -10,7 +10,8 @@ out of the junction for the hysteresis, and an inverter on the pin turned the pa
 full. Ideal-bias sweeps first showed that one MOS threshold and the junction reach only about 1.2
 V, which is why the divider multiplies the reference.
 
-The threshold itself met its rows everywhere. Limit bench, schematic, Vin 0.35 and 0.60 V:
+The threshold and hysteresis rows were met at every corner run. Limit bench, schematic, Vin 0.35
+and 0.60 V:
 
 | Corner | Upper threshold (V) | Hysteresis (mV) | Own current (nA) | Run |
 |---|---|---|---|---|
@@ -31,10 +32,11 @@ the reference on the pump's slope and released 23 to 79 us after, against -6 to 
 22 us for the stack. In the clean-clone .ci/run of commit 93d029f the macro then missed rows that
 the stack meets:
 
-- input_power_unloaded read 579 nW at tt, 0.40 V: from the convert deck's 1.70 V start the pump
-  had not reached the 1.770 V threshold within the 250 us window, so the window held one charging
-  burst and no limit cycle;
-- return_dropout read 3.12 uA at tt, with vout averaging 1.218 V over that window;
+- input_power_unloaded read 579 nW at tt, 0.40 V: from the convert deck's 1.70 V start vout rose
+  to 1.786 V and the drive was never held within the 250 us window, so the window held one
+  charging burst and no limit cycle;
+- return_dropout read 3.12 uA at tt, with vout averaging 1.218 V from 300 to 400 us after the
+  return;
 - the oscillator bench at tt, 0.60 V, which starts vout at 0.75 V, saw one clock period because
   the limit held the drive; a latched state of the hysteresis loop, with the branch's copies short
   of headroom at that vout, is the suspected cause and was not run down;
