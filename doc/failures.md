@@ -596,13 +596,23 @@ the MOS thresholds.
 **Junction reference, fourth attempt.** One long PMOS diode above a forward junction (a PMOS drain
 and source in a well on vss) at 1.25/8 Iref, compared on a PMOS pair with two thirds of vout from
 six equal PMOS diodes and MIM capacitors, held the upper threshold at 1.680 to 1.907 V over the
-sign-off corners and 1.652 to 1.882 V at the crossing corners, and unloaded vout under 1.972 V
-(clean-clone .ci/run and make crossings of commit 93d029f). The comparator carries about a
+sign-off corners and 1.652 to 1.882 V at the crossing corners (limit bench, schematic), and
+unloaded vout under 1.972 V (macro, extracted core), both from the clean-clone .ci/run and make
+crossings of commit 93d029f. The comparator carries about a
 nanoampere, as much as an LV NMOS leaks at ff, 70 C with its gate at vss, and every short device on
 its output failed there first: a clamp from sense to the pin (0.9 nA, the threshold 60 mV low), a
 0.15 by 2 um pull-down (4.4 nA, fullb low below the threshold), mirror loads of W/L 0.125 (all of
-the pair's current) and a hysteresis switch gated by full (6 mV of hysteresis). With long devices
-it tripped 5 to 15 us and released 23 to 79 us late, and the macro then missed input_power_unloaded
+the pair's current) and a hysteresis switch gated by full (6 mV of hysteresis), all in one-off
+limit runs on the schematic. Other first cuts failed in the same runs and in one-off start-up and
+convert runs (macro, extracted core): the mirror's top unit saw 1.81 V gate to drain with the
+reference off and vout at 2.1 V, mended by a cascode with its gate at half of vout; 48 full units
+on the reference's output slowed its start at ss_cold (t_vout 896 against 865 us) and a floating
+chain of them coupled 55 pA into vout as ibias rose, a 4.6 uV fall that startup_monotonic counts,
+mended by half units; half units in the vout mirror lowered the threshold by 31 mV at tt and by
+6 mV at ff_hot, so the mirror kept full units; and a PMOS first stage with a half-unit pull-down took 18 to
+37 us to trip, so unloaded vout at ss_cold, 0.60 V peaked at 2.049 V, mended by an inverter with a
+bounded pull-up. With long devices it tripped 5 to 15 us and released 23 to 79 us late (limit
+bench, schematic, clean-clone .ci/run of commit 93d029f), and the macro then missed input_power_unloaded
 (579 nW at tt), return_dropout (3.12 uA at tt) and the oscillator bench at tt, 0.60 V, where the
 limit held the drive from a 0.75 V start. The cell went back to the stack
 (doc/attempts/limit_crossing_4_junction_reference.md).

@@ -22,14 +22,16 @@ and 0.60 V:
 | ff_cold | 1.652, 1.666 | 47, 48 | 2.7, 3.0 | same |
 
 Unloaded vout at 0.60 V peaked at 1.972 V at ss_cold and 1.941 V at ss_hot (the same runs, macro
-with the extracted core). One-off limit runs at the skewed corners with typical passives gave 1.625
-and 1.643 V at sf, 70 C and 1.741 and 1.758 V at fs, 70 C.
+with the extracted core). One-off limit runs at the skewed corners with typical passives
+(schematic, vout ramped at 0.25 mV/us) gave 1.625 and 1.643 V at sf, 70 C and 1.741 and 1.758 V at
+fs, 70 C.
 
 The comparator that the divider needs is the weak part. Its tail carries 1.25/8 Iref, about a
 nanoampere, and an LV NMOS at ff, 70 C leaks about as much at W/L 0.1 with its gate at vss, so its
 loads and first stage had to be long and slow: it tripped 5 to 15 us after two thirds of vout passed
-the reference on the pump's slope and released 23 to 79 us after, against -6 to +7 us and 15 to
-22 us for the stack. In the clean-clone .ci/run of commit 93d029f the macro then missed rows that
+the reference on the pump's slope and released 23 to 79 us after (limit bench, schematic, the
+same run), against -6 to +7 us and 15 to 22 us for the stack (clean-clone .ci/run of commit
+5d45894). In the clean-clone .ci/run of commit 93d029f the macro then missed rows that
 the stack meets:
 
 - input_power_unloaded read 579 nW at tt, 0.40 V: from the convert deck's 1.70 V start vout rose
@@ -45,5 +47,5 @@ the stack meets:
 First cuts on the way also failed at ff, 70 C through leakage (a clamp from sense to the pin leaked
 0.9 nA, a 0.15 by 2 um first-stage pull-down 4.4 nA, mirror loads of W/L 0.125 1.1 nA) and through
 a hysteresis switch gated by full, whose high level is 93% of a 0.35 V pin there (6 mV of
-hysteresis). The reference principle holds the threshold inside 1.35 to 1.95 V at every corner run,
+hysteresis), all in one-off limit runs on the schematic. The reference principle holds the threshold inside 1.35 to 1.95 V at every corner run,
 but a comparator fast and leak-proof enough at a nanoampere was not found. Not kept.
